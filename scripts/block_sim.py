@@ -4,18 +4,30 @@
 import argparse
 import os
 import subprocess
+import re
 import sys
+from functools import partial
 from pathlib import Path
 
 KIT_LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# ngspice's default gmin puts 1 pA per volt across every junction, as much as a leaker at ss 0 C
+SPICE_OPTIONS = "gmin=1e-15"
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
 def header(process, temp, seed=None):
     section = process + ("_mm" if seed else "")
-    lines = [f".lib {KIT_LIBRARY} {section}", f".option seed={seed or 1}", f".temp {temp}"]
+    lines = [f".lib {KIT_LIBRARY} {section}", f".option seed={seed or 1} {SPICE_OPTIONS}", f".temp {temp}"]
     return "\n".join(lines) + "\n"
+
+
+def absolute_include(folder, line):
+    """The run folder is elsewhere, so an include relative to the deck is made absolute."""
+    match = re.match(r"""(\.include\s+)['"]?([^'"\s]+)['"]?\s*$""", line, re.I)
+    if not match or Path(match[2]).is_absolute():
+        return line
+    return f'{match[1]}"{(folder / match[2]).resolve()}"'
 
 
 def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800):
@@ -30,7 +42,7 @@ def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     given = [f".param {name}={value}" for name, value in params]
-    text = "\n".join([title, header(process, temp, seed), *cells, *body, *given, ".end"]).replace("../cells/", f"{deck.parent.parent}/cells/")
+    text = "\n".join([title, header(process, temp, seed), *cells, *map(partial(absolute_include, deck.parent), body), *given, ".end"])
     run_deck = folder / deck.name
     run_deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
