@@ -1,8 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
-RUNS := build/runs
 
-.PHONY: all check test ramp tables clean
+.PHONY: all check test ramp blocks tables clean
 
 all: test
 
@@ -17,6 +16,15 @@ test:
 # main job: the typical ramp, printing its trigger
 ramp:
 	signoff sim $(CONFIG) ramp --corner tt --samples 0
+
+# block benches at tt and 27 C, by hand, each in a run folder of its own
+BLOCKS := stack_detector n_detector restoring_detector
+blocks:
+	mkdir -p build/blocks
+	for block in $(BLOCKS); do \
+		$(PYTHON) scripts/block_sim.py benches/blocks/$$block.sp --dir build/blocks/$$block > build/blocks/$$block.out || exit 1; \
+		grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.out; \
+	done
 
 # subthreshold tables of the kit devices (generated, committed under doc/tables)
 tables:

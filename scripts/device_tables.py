@@ -23,7 +23,8 @@ STEP = 0.01
 
 
 def deck(process, temp, vds):
-    lines = [f"device tables {process} {temp}", f".lib {KIT_LIBRARY} {process}", f".temp {temp}", "vg g 0 0"]
+    # gmin at 1 fS, since the default 1 pS would add a picoamp a junction to the leakage read here
+    lines = [f"device tables {process} {temp}", f".lib {KIT_LIBRARY} {process}", f".temp {temp}", ".option gmin=1e-15", "vg g 0 0"]
     names = []
     for flavour, (polarity, lengths) in FLAVOURS.items():
         for length in lengths:

@@ -1,0 +1,74 @@
+# Rail monitor
+
+The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
+
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis.
+
+```
+ vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
+        │                  │                   │                   │
+  ┌─────┴──────┐ va  ┌─────┴──────┐  vb  ┌─────┴──────┐  vc  ┌─────┴──────┐
+  │ A  PMOS    ├────►│ B  NMOS    ├─────►│ C  PMOS 2T ├──┬──►│ output     ├──► rst_n
+  │ stack and  │     │ detector   │      │ + finisher │  │   │ buffer     │
+  │ trim units │     │ + MH       │◄─────┼────────────┼──┘   │ two inv    │
+  └─────┬──────┘     └────────────┘  vc  └────────────┘      └────────────┘
+   trim2..trim0                  (detector_core)               (output_buffer)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vrail | supply | storage rail, 0 to 1.8 V, the only supply |
+| vss | ground | |
+| trim2, trim1, trim0 | input, static | trim code, a pin at vrail puts its units into the stack; mid code 100 |
+| rst_n | output | low below the trigger, at vrail above it |
+
+## Results
+
+The table is spec/table.md of the run `signoff sim signoff/rail_monitor.toml ramp ripple current trim tempco switch_drop`, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the schematic with estimated wire and well loads, since no layout is drawn yet. The model row is not in the table, because the model is not built yet. Open items are listed in signoff/pending, and the design notes (doc/design_notes.rst) explain the hysteresis miss.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| releases once, rail to rail, at typical (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| releases once, rail to rail, at every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77989 | V | ss_cold temp=27 sample 3 | 0.77989 | 0.81939 | met on the schematic |
+| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.1883 | V | tt | 0.1883 | 0.1883 | met on the schematic |
+| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14387 | V | tt | 0.14387 | 0.14387 | met on the schematic |
+| largest step between adjacent codes | at most 0.05 | 0.048259 | V | tt | 0.048259 | 0.048259 | met on the schematic |
+| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.046234 | V | tt | 0.046234 | 0.046234 | met on the schematic |
+| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.0061862 | V | tt, sigma of 30 samples | 0.0061862 | 0.0061862 | met on the schematic |
+| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.026935 | V | ff_hot | 0.011488 | 0.026935 | met on the schematic |
+| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.072644 | V | ff_hot | 0.062993 | 0.072644 | met on the schematic |
+| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.026935 | V | ff_hot | 0.011488 | 0.026935 | met on the schematic (stretch) |
+| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.072644 | V | ff_hot | 0.062993 | 0.072644 | met on the schematic (stretch) |
+| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.24093 | V | ss_cold | 0.050507 | 0.24093 | missed on the schematic |
+| output edges on a 0.1 V/ms ramp with 20 mV pp of 10 kHz ripple | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| output excursions above 100 mV between a 0.25 V rail and the release edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 6.278 | nA | tt | 6.278 | 6.278 | met on the schematic |
+| largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.052789 | mV | tt | 0.052789 | 0.052789 | met on the schematic |
+
+## Setting up
+
+The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line reads `SIGNOFF PASS` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in signoff/pending.
+
+Run the main job, the typical ramp at code 100, which prints its trigger:
+
+    make ramp
+
+Pass the tests (pytest on the measurement code, then `signoff run` whole on each configuration in signoff/):
+
+    make check
+
+`.ci/run` installs the packages and runs `make check`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
+| benches/ | ngspice testbenches: ramp, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, and block benches in benches/blocks/ |
+| scripts/ | measurement code, the trim and temperature drivers, the device tables and a runner for block decks |
+| tests/ | pytest cases of the measurement code |
+| signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
+| doc/ | design review table, design notes, device tables |
