@@ -279,7 +279,7 @@ def test_read_missing(tmp_path):
 # READERS
 
 def test_ramp_reader(tmp_path):
-    done, figures = run("ramp_figures.py", ramp_file(tmp_path / "ramp.dat"))
+    done, figures = run("release_figures.py", "ramp", ramp_file(tmp_path / "ramp.dat"))
     assert done.returncode == 0
     assert list(figures) == ["trigger_v", "reassert_v", "hysteresis_v", "function"]
     assert float(figures["hysteresis_v"]) == pytest.approx(0.030, abs=1e-3)
@@ -287,25 +287,25 @@ def test_ramp_reader(tmp_path):
 
 
 def test_ramp_reader_no_release(tmp_path):
-    done, figures = run("ramp_figures.py", ramp_file(tmp_path / "ramp.dat", out=np.zeros(len(triangle()))))
+    done, figures = run("release_figures.py", "ramp", ramp_file(tmp_path / "ramp.dat", out=np.zeros(len(triangle()))))
     assert done.returncode == 0
     assert figures == {"function": "0"}
 
 
 def test_ripple_reader(tmp_path):
-    done, figures = run("ripple_figures.py", ramp_file(tmp_path / "ripple.dat", ripple=0.020))
+    done, figures = run("release_figures.py", "ripple", ramp_file(tmp_path / "ripple.dat", ripple=0.020))
     assert done.returncode == 0
     assert figures == {"edges": "2", "glitches": "0"}
 
 
-@pytest.mark.parametrize("script", ["ramp_figures.py", "ripple_figures.py", "current_figures.py"])
+@pytest.mark.parametrize("script", [["release_figures.py", "ramp"], ["release_figures.py", "ripple"], ["current_figures.py"]])
 def test_readers_fail_on_bad_input(tmp_path, script):
     good = ramp_file(tmp_path / "good.dat")
     bad = tmp_path / "bad.dat"
     bad.write_text(good.read_text().replace("e-", "e--", 1))
-    prefix = "100=" if script == "current_figures.py" else ""
+    prefix = "100=" if script[0] == "current_figures.py" else ""
     for arguments in ([prefix + str(tmp_path / "none.dat")], [prefix + str(bad)], [prefix + str(good), "--rail", "v(vdd)"]):
-        done, figures = run(script, *arguments)
+        done, figures = run(*script, *arguments)
         assert done.returncode != 0 and not figures
         assert len(done.stderr.strip().splitlines()) == 1
 
