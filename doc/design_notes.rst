@@ -12,6 +12,8 @@ Stage A is built from one finger, 2.9 x 0.7 um, so the units, the fixed segment 
 
 Stage B has MN1 at 160/0.15 um in 16 fingers (24 um2) and MN2, MN3 at 8/1 um. MH is 9.2/1 um, 1.15 times MN2, so k = 2.15 and the DC hysteresis is 29.3 mV at tt (block, n_detector). The deep n-well is tied to vrail, which puts the p-well junction (about 71 fF) between vb and vrail.
 
+The supply current row is judged at tt and 27 C only, where the monitor draws 6.3 nA at most (sim all). The same bench at the other corners (``signoff sim signoff/rail_monitor.toml current --corner ss_cold,ff_hot``) gives 0.11 nA at ss_cold and 469 nA at ff_hot, because every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C. The chip's budget must allow for the hot, fast corner.
+
 Failures met and fixed
 ----------------------
 
