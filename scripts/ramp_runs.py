@@ -98,17 +98,22 @@ def run_trim(folder):
     return figures
 
 
+def tempco_figures(triggers):
+    """Triggers by name of temperature (None where there was no release) give the shifts from 27 C."""
+    figures = {f"trigger_{temp}c_v": triggers[name] for name, temp in TEMPERATURES.items() if triggers.get(name) is not None}
+    if triggers.get("room") is not None:
+        for end in ("cold", "hot"):
+            if triggers.get(end) is not None:
+                figures[f"shift_{end}_v"] = triggers[end] - triggers["room"]
+    return figures
+
+
 def run_tempco(folder):
     triggers = {}
     for name, temp in TEMPERATURES.items():
         simulate(folder / name, "tempco", deck(corner_params(), [("100", code_bits(MID_CODE))], temp))
         triggers[name] = trigger(folder / name, "100")
-    figures = {f"trigger_{temp}c_v": triggers[name] for name, temp in TEMPERATURES.items() if triggers[name] is not None}
-    if triggers["room"] is not None:
-        for end in ("cold", "hot"):
-            if triggers[end] is not None:
-                figures[f"shift_{end}_v"] = triggers[end] - triggers["room"]
-    return figures
+    return tempco_figures(triggers)
 
 
 def main():
