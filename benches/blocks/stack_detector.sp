@@ -1,5 +1,6 @@
 Stack detector block bench
 .include ../../cells/stack_detector.spice
+.include ../../cells/n_detector.spice
 
 .param vdd=1.8 slope=0.1 code=4 vtrip=0.53 ; V_B, where stage B trips
 .param rise_time={vdd/(slope*1e3)}
@@ -25,12 +26,9 @@ rtrim0_down trim0 0 {bit0 > 0.5 ? 1T : 10k}
 vmeter rail rail_a 0
 xa rail_a trim2 trim1 trim0 va 0 stack_detector
 
-* STAGE B GATE LOAD
-* copies of MN2 over MN3, and MH with its switch open
-xload_mn2 rail va load_x 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_mn3 load_x load_x 0 0 sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
-xload_mh load_x va load_x 0 sky130_fd_pr__nfet_01v8 w=9.2 l=1 as=2.668 ad=2.668 ps=18.98 pd=18.98
-
+* STAGE B AS THE LOAD
+* vc held low keeps the hysteresis switch open
+xload rail va 0 load_vb 0 n_detector
 
 .tran {step_max} {2*rise_time+hold_time} 0 {step_max}
 
