@@ -14,8 +14,11 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the typical ramp, printing its trigger
+# A missed row still exits 0 here, because make check judges the rows; a run that printed no trigger fails.
 ramp:
-	signoff sim $(CONFIG) ramp --corner tt --samples 0
+	mkdir -p build
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 > build/ramp.out 2>&1; cat build/ramp.out
+	grep -E '^ramp tt: trigger_v=[0-9.]+' build/ramp.out | sed -E 's/^ramp tt: (trigger_v=[0-9.]+).*/\1/'
 
 # block benches at tt and 27 C, by hand, each in a run folder of its own
 BLOCKS := stack_detector n_detector restoring_detector

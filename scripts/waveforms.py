@@ -181,6 +181,27 @@ def release_figures(rail, out, ramp):
     return figures
 
 
+# LAG
+
+def lag_figures(ramp, slow):
+    """Takes the release figures of the corner's ramp and of a slow ramp, and returns the lag of each edge.
+
+    The rising lag is the ramp trigger less the slow one, and the falling lag the slow reassert level less
+    the ramp's, so both are positive when the ramp makes the output late.
+    """
+    for label, figures in (("ramp", ramp), ("slow ramp", slow)):
+        missing = [name for name in ("trigger_v", "reassert_v") if name not in figures]
+        if missing:
+            raise MeasurementError(f"the {label} has no {' or '.join(missing)}")
+    return {
+        "rise_v": ramp["trigger_v"] - slow["trigger_v"],
+        "fall_v": slow["reassert_v"] - ramp["reassert_v"],
+        "trigger_dc_v": slow["trigger_v"],
+        "reassert_dc_v": slow["reassert_v"],
+        "hysteresis_dc_v": slow["trigger_v"] - slow["reassert_v"],
+    }
+
+
 # TRIM
 
 def trim_figures(triggers, target=TRIM_TARGET_V):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waveforms import MeasurementError, current_figures, read_wrdata, release_figures, trim_figures
+from waveforms import MeasurementError, current_figures, lag_figures, read_wrdata, release_figures, trim_figures
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 STEP = 0.5e-3           # rail volts per sample
@@ -43,11 +43,11 @@ def write_wrdata(path, columns, names=NAMES):
     return path
 
 
-def ramp_file(path, out=None, ripple=0.0, current=None):
+def ramp_file(path, out=None, ripple=0.0, current=None, levels=(0.8003, 0.7703)):
     ramp = triangle()
     time = np.arange(len(ramp)) * STEP / SLOPE
     rail = ramp + ripple / 2 * np.sin(2 * np.pi * 10e3 * time)
-    out = monitor(rail) if out is None else out
+    out = monitor(rail, *levels) if out is None else out
     current = np.full(len(ramp), 1e-9) if current is None else current
     return write_wrdata(path, [time, ramp, rail, out, current])
 
@@ -276,6 +276,32 @@ def test_read_missing(tmp_path):
         read_wrdata(tmp_path / "none.dat", ["time"])
 
 
+# LAG
+
+def test_lag_known():
+    ramp = {"trigger_v": 0.812, "reassert_v": 0.770}
+    slow = {"trigger_v": 0.800, "reassert_v": 0.776}
+    figures = lag_figures(ramp, slow)
+    assert figures["rise_v"] == pytest.approx(0.012)
+    assert figures["fall_v"] == pytest.approx(0.006)
+    assert figures["trigger_dc_v"] == 0.800 and figures["reassert_dc_v"] == 0.776
+    assert figures["hysteresis_dc_v"] == pytest.approx(0.024)
+
+
+def test_lag_ramp_early():
+    figures = lag_figures({"trigger_v": 0.795, "reassert_v": 0.781}, {"trigger_v": 0.800, "reassert_v": 0.776})
+    assert figures["rise_v"] == pytest.approx(-0.005) and figures["fall_v"] == pytest.approx(-0.005)
+
+
+@pytest.mark.parametrize("missing", ["trigger_v", "reassert_v"])
+@pytest.mark.parametrize("side", ["ramp", "slow"])
+def test_lag_missing(missing, side):
+    figures = {"ramp": {"trigger_v": 0.81, "reassert_v": 0.77}, "slow": {"trigger_v": 0.80, "reassert_v": 0.776}}
+    del figures[side][missing]
+    with pytest.raises(MeasurementError):
+        lag_figures(figures["ramp"], figures["slow"])
+
+
 # READERS
 
 def test_ramp_reader(tmp_path):
@@ -325,3 +351,24 @@ def test_current_reader(tmp_path, order):
     assert float(figures["top_100_na"]) == pytest.approx(9.0, abs=0.01)
     assert "above_trigger_000_na" in figures
     assert set(figures) == {"peak_na"} | {f"{name}_{code}_na" for name in ("peak", "above_trigger", "top") for code in order}
+
+
+def test_lag_reader(tmp_path):
+    fast = ramp_file(tmp_path / "ramp.dat", levels=(0.8123, 0.7603))
+    slow = ramp_file(tmp_path / "slow.dat", levels=(0.8003, 0.7703))
+    done, figures = run("release_figures.py", "lag", fast, slow)
+    assert done.returncode == 0
+    assert list(figures) == ["rise_v", "fall_v", "trigger_dc_v", "reassert_dc_v", "hysteresis_dc_v"]
+    assert float(figures["rise_v"]) == pytest.approx(0.012, abs=1e-3)
+    assert float(figures["fall_v"]) == pytest.approx(0.010, abs=1e-3)
+    assert float(figures["hysteresis_dc_v"]) == pytest.approx(0.030, abs=1e-3)
+
+
+def test_lag_reader_fails(tmp_path):
+    fast = ramp_file(tmp_path / "ramp.dat")
+    flat = ramp_file(tmp_path / "flat.dat", out=np.zeros(len(triangle())))
+    for arguments in ([fast], [fast, tmp_path / "none.dat"], [fast, flat], [flat, fast]):
+        done, figures = run("release_figures.py", "lag", *arguments)
+        assert done.returncode != 0 and not figures
+    done, figures = run("release_figures.py", "ramp", fast, fast)
+    assert done.returncode != 0 and not figures
