@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks tables clean
+.PHONY: all check test ramp blocks crossings tables clean
 
 all: test
 
@@ -28,6 +28,11 @@ blocks:
 		$(PYTHON) scripts/block_sim.py benches/blocks/$$block.sp --dir build/blocks/$$block > build/blocks/$$block.out || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.out; \
 	done
+
+# crossings outside CI, recorded in doc/crossings.rst with their failures
+JOBS ?= 2
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 # subthreshold tables of the kit devices (generated, committed under doc/tables)
 tables:

@@ -24,13 +24,16 @@ def top_cell():
     return "\n".join(line for line in TOP.read_text().split("\n") if not line.lower().startswith(".include"))
 
 
-def circuit_lines(temp):
-    """Models and cells: signoff's header and netlist where they are given, else the kit and cells/ directly."""
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    if header and netlist:
-        lines = [f'.include "{header}"', f'.include "{netlist}"', top_cell()]
+def under_signoff():
+    return bool(os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"))
+
+
+def circuit_lines(temp, process="tt"):
+    """Models and cells: signoff's header and netlist where they are given, else the kit at process and cells/ directly."""
+    if under_signoff():
+        lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', top_cell()]
     else:
-        lines = [block_sim.header(os.environ.get("PROCESS", "tt"), 27), f'.include "{TOP}"']
+        lines = [block_sim.header(process, 27), f'.include "{TOP}"']
     lines.append(f'.include "{block_sim.KIT_CELLS}"')
     if temp is not None:
         # the last .temp wins over the header's
@@ -38,14 +41,14 @@ def circuit_lines(temp):
     return lines
 
 
-def deck(params, runs, temp=None):
+def deck(params, runs, temp=None, process="tt"):
     """The template's circuit with given parameters, and one transient a code: runs is [(label, {param: value})]."""
     body = []
     for line in TEMPLATE.read_text().split("\n")[1:]:
         if line.strip().lower().startswith(".control"):
             break
         if line.strip().lower().startswith(".include"):
-            body += circuit_lines(temp)
+            body += circuit_lines(temp, process)
         elif line.strip().lower().startswith(".tran"):
             body += [f".param {name}={value}" for name, value in params.items()]
             body.append(line)
@@ -62,7 +65,12 @@ def simulate(folder, name, text):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600)
+    environment = os.environ
+    if not under_signoff():
+        (folder / ".spiceinit").write_text(block_sim.SPICE_INIT)
+        environment = environment | {"SPICE_USERINIT_DIR": str(folder)}
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=3600,
+                          env=environment)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n") if re.match(r"\s*(Error|.*simulation\(s\) aborted|.*Timestep too small)", line)]
