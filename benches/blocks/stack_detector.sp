@@ -2,7 +2,7 @@ Stack detector block bench
 .include ../../cells/stack_detector.spice
 .include ../../cells/n_detector.spice
 
-.param vdd=1.8 slope=0.1 code=4 vtrip=0.53 ; V_B, where stage B trips
+.param vdd=1.8 slope=0.1 code=4 vtrip=0.6 ; V_B, where stage B trips
 .param rise_time={vdd/(slope*1e3)}
 .param hold_time={0.1*rise_time}
 .param step_max={0.5e-3/(slope*1e3)}
@@ -36,6 +36,12 @@ xload rail va 0 load_vb 0 n_detector
 .meas tran trip_rise_v find v(rail) when v(va)={vtrip} rise=1
 .meas tran trip_fall_v find v(rail) when v(va)={vtrip} fall=1
 .meas tran follow_v find v(rail) when v(va)=0.1 rise=1
+
+* FALLING RAIL
+.meas tran va_fall_800 find v(va) when v(rail)=0.8 fall=1
+.meas tran va_fall_700 find v(va) when v(rail)=0.7 fall=1
+.meas tran va_fall_600 find v(va) when v(rail)=0.6 fall=1
+.meas tran va_fall_500 find v(va) when v(rail)=0.5 fall=1
 
 .meas tran current_trip_a find i(vmeter) when v(va)={vtrip} rise=1
 .meas tran current_top_a find i(vmeter) at={rise_time+0.9*hold_time}
