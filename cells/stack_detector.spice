@@ -22,8 +22,8 @@ xs4 g4 trim2 g2 g2 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 
 
 * FIXED SEGMENT
 * 56 mV centres code 100 at 0.80 V for V_B = 0.55 V. The trigger falls about 3 mV a finger
-* near 12 fingers and 1.3 mV a finger near 26, and for V_B of 0.61 V or more the segment
-* goes entirely.
+* from 12 to 18 fingers and 1.3 mV a finger from 18 to 26, and for V_B of about 0.61 V or
+* more the segment goes entirely.
 xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=18 m=18 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
 
 * DETECTOR
@@ -31,8 +31,8 @@ xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=28 m=28 as=0.4205 ad=0.4505 ps=3.19 pd=3.418 ; 3.6 nA at 1.8 V, code 100
 
 * RAMP COMPENSATION
-* MIM over the stack, 1.6 pF. It cuts A's lag at ss and 0 C on 0.01 V/ms from 7.6 to under 3 mV
-* an edge and drags va down with a falling rail. On a 1 V/ms ramp at ss and 0 C it lifts va
+* MIM over the stack, 1.6 pF. It cuts A's lag at ss and 0 C on 0.01 V/ms from about 8 mV to
+* 3.5 mV or less an edge and drags va down with a falling rail. On a 1 V/ms ramp at ss and 0 C it lifts va
 * with the rail before the stack conducts, so A trips early there.
 xcm va vrail sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 
@@ -45,7 +45,7 @@ xhold held held vrail vrail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.4
 xcap_hold held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsense pull vrail held held sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; standard Vt, off at rest
 xreset pull vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpull va pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 ; about 0.5 nA at ss 0 C
+xpull va pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * WELL AND WIRE LOADS
 * Each n-well hangs from its device's source. Unit about 9.7 x 9.7 um is 31 fF, switch
