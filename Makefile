@@ -21,7 +21,7 @@ ramp:
 	grep -E '^ramp tt: trigger_v=[0-9.]+' build/ramp.out | sed -E 's/^ramp tt: (trigger_v=[0-9.]+).*/\1/'
 
 # block benches at tt and 27 C, by hand, each in a run folder of its own
-BLOCKS := stack_detector n_detector restoring_detector
+BLOCKS := stack_detector n_detector restoring_detector output_buffer
 blocks:
 	mkdir -p build/blocks
 	for block in $(BLOCKS); do \
