@@ -1,27 +1,56 @@
-* Stage B: NMOS detector with the hysteresis device.
+* Stage B: NMOS detector with a mirrored leaker and the hysteresis device.
 .subckt n_detector vrail va vc vb vss
 
 * LEAKER
-* lvt in an isolated p-well with its body at vb, and the deep n-well on vrail.
-* L 0.15 with 10 um fingers leaks the most for each fF of p-well, which sets the ramp lag of vb.
-* The drain takes the inner stripes, so the larger outer area sits where the junction is shorted.
-xmn1 vrail vb vb vb sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=16 as=26.1 ad=23.2 ps=185.2 pd=164.6
+* L = 0.5 keeps the most current per um2 and loses the least from tt to ss at 0 C
+xmn1 d1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=110 m=110 as=1.45 ad=1.45 ps=10.29 pd=10.29
+
+* CASCODE
+xmnc g bias d1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; wide for a low V_GS
+
+* CASCODE BIAS
+* The leaker sits at V_GS = 0 over two diodes of its own flavour, so the bias tracks MN1.
+* The MIM capacitor holds bias against the leaker's overlap to the rail on a falling ramp.
+xmnb vrail bias bias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=4 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
+xmd1 bias bias mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmd2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+
+* MIRROR
+* MPo is five copies of MPr, so K = 5. Narrow and long keeps MPo's drains small on vb.
+xmpr g g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo1 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo2 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo3 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo4 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * DETECTOR STACK
-xmn2 vb va x vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58 ; 8 um2 for matching
-xmn3 x x vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 as=2.32 ad=2.32 ps=16.58 pd=16.58
+xmn2 vb va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29 ; drain shared by two fingers
+xmn3 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; lvt keeps V_B low at K I_L
 
 * HYSTERESIS
-* MH = 1.15 x MN2, so k = 2.15 and H = n VT ln(k), about 30 mV at 27 C
-xmh h va x vss sky130_fd_pr__nfet_01v8 w=9.2 l=1 as=2.668 ad=2.668 ps=18.98 pd=18.98
+xmh h va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29
 xsh vb vc h vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
+* START-UP HOLDER
+* A copy of MPr into a leaker of MN1's fingers raises ready once the mirror carries
+* about a tenth of its current, and until then hold keeps stage C from releasing.
+xmprep ready g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=12 m=12 as=1.45 ad=1.45 ps=10.29 pd=10.29
+xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmndown hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xmhold vc hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+
 * WELL AND WIRE LOADS
-* p-well over deep n-well, about 13 x 11 um: 0.38 fF/um2 and 0.37 fF/um
-cw_pwell vb vrail 71f
-* deep n-well with its n-well ring, about 16 x 14 um: 0.077 fF/um2 and 0.82 fF/um
-cw_dnwell vrail vss 66f
-cw_vb vb vss 3f
+* mirror n-well, about 14 x 20 um on vrail: 0.09 fF/um2 and 0.58 fF/um
+cw_nwell vrail vss 64f
+cw_vb vb vrail 2f
+cw_g g vrail 3f
+cw_d1 d1 vss 4f
+cw_bias bias vss 2f
 cw_x x vss 2f
 cw_h h vss 1f
+cw_ready ready vss 1f
+cw_hold hold vrail 1f
 .ends n_detector

@@ -3,7 +3,7 @@ Stage B block bench with stage C as its load
 .include ../../cells/restoring_detector.spice
 .include ../../cells/output_buffer.spice
 
-.param vdd=1.8 slope=0.1 dva=0.3
+.param vdd=1.8 slope=0.1 dva=0.3 stage_r=30meg
 .param rise_time={vdd/(slope*1e3)}
 .param hold_time={0.1*rise_time}
 .param step_max={0.5e-3/(slope*1e3)}
@@ -18,7 +18,7 @@ vsupply_c rail rail_c 0
 * STAGE A OUTPUT
 * va sits dva below the rail, behind about the output resistance of stage A at its leaker current
 bstage_a va_source 0 v=max(v(rail)-dva, 0)
-rstage_a va_source va 30meg
+rstage_a va_source va {stage_r}
 cstage_a va 0 40f
 
 * LOOP CLOSED
