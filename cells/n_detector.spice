@@ -41,6 +41,9 @@ xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=12 m=12 as=
 xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmndown hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmhold vc hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmkick vrail hold bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xmpre g hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * WELL AND WIRE LOADS
 * mirror n-well, about 14 x 20 um on vrail: 0.09 fF/um2 and 0.58 fF/um
@@ -52,5 +55,4 @@ cw_bias bias vss 2f
 cw_x x vss 2f
 cw_h h vss 1f
 cw_ready ready vss 1f
-cw_hold hold vrail 1f
 .ends n_detector
