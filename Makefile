@@ -18,7 +18,7 @@ ramp:
 	signoff sim $(CONFIG) ramp --corner tt --samples 0
 
 # block benches at tt and 27 C, by hand, each in a run folder of its own
-BLOCKS := stack_detector n_detector restoring_detector
+BLOCKS := stack_detector n_detector n_detector_release restoring_detector
 blocks:
 	mkdir -p build/blocks
 	for block in $(BLOCKS); do \
