@@ -2,7 +2,8 @@
 .subckt n_detector vrail va vc vb vss
 
 * LEAKER
-* L = 0.5 keeps the most current per um2 and loses the least from tt to ss at 0 C
+* L = 0.5 gives the most leakage per um2 and loses the least from tt to ss at 0 C.
+* 110 fingers keep K I_L at 200 pA at ss and 0 C.
 xmn1 d1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=110 m=110 as=1.45 ad=1.45 ps=10.29 pd=10.29
 
 * CASCODE
@@ -17,37 +18,41 @@ xmd2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 
 xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * MIRROR
-* MPo is five copies of MPr, so K = 5. Narrow and long keeps MPo's drains small on vb.
-xmpr g g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpo1 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpo2 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpo3 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpo4 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* MPo is five copies of MPr, so K = 5. At W = 1 and L = 16 MPr needed 0.52 V at sf and
+* starved MN1's drain at code 000, so W = 2 and L = 8, which puts vb near 24 fF.
+xmpr g g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpo1 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpo2 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpo3 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpo4 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * DETECTOR STACK
 xmn2 vb va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29 ; drain shared by two fingers
-xmn3 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 as=3.48 ad=3.48 ps=24.58 pd=24.58 ; lvt keeps V_B low at K I_L
+xmn3 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 as=10.44 ad=10.44 ps=72.58 pd=72.58 ; lvt and wide, so V_B and the released vb stay low
 
 * HYSTERESIS
+* MH equal to MN2 gives k = 2
 xmh h va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29
 xsh vb vc h vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * START-UP HOLDER
-* A copy of MPr into a leaker of MN1's fingers raises ready once the mirror carries
-* about a tenth of its current, and until then hold keeps stage C from releasing.
-xmprep ready g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=16 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=12 m=12 as=1.45 ad=1.45 ps=10.29 pd=10.29
-xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* hold follows the rail on its MIM capacitor and keeps vc low. While it is high it also
+* kicks the cascode bias up and pulls the mirror's gate down, so the mirror settles from
+* the late side. A copy of MPr into six of MN1's fingers raises ready once the mirror
+* carries current, and ready drops hold.
+xmprep ready g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=6 m=6 as=1.45 ad=1.45 ps=10.29 pd=10.29
+xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmndown hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmhold vc hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 xmkick vrail hold bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmpre g hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * WELL AND WIRE LOADS
-* mirror n-well, about 14 x 20 um on vrail: 0.09 fF/um2 and 0.58 fF/um
-cw_nwell vrail vss 64f
+* mirror n-well, about 16 x 20 um on vrail: 0.09 fF/um2 and 0.58 fF/um
+cw_nwell vrail vss 70f
 cw_vb vb vrail 2f
 cw_g g vrail 3f
 cw_d1 d1 vss 4f

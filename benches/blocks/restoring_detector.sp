@@ -2,7 +2,7 @@ Stage C block bench with the output buffer as its load
 .include ../../cells/restoring_detector.spice
 .include ../../cells/output_buffer.spice
 
-.param level=0.85 vb_low=0.22 edge=100u slope=0.1
+.param level=0.81 vb_low=0.19 edge=100u slope=0.1
 .param hold={10*edge}
 
 * SUPPLY
