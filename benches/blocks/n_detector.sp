@@ -16,7 +16,9 @@ vsupply_b rail rail_b 0
 vsupply_c rail rail_c 0
 
 * STAGE A OUTPUT
-* va sits dva below the rail, behind about the output resistance of stage A at its leaker current
+* va sits dva below the rail, behind about the output resistance of stage A at its leaker current.
+* The default stage_r is the typical one. Stage A's current is about 80 times larger at ff and
+* 70 C, so that corner is run with stage_r=1meg too, which leaves the lag of B and C alone.
 bstage_a va_source 0 v=max(v(rail)-dva, 0)
 rstage_a va_source va {stage_r}
 cstage_a va 0 40f
