@@ -8,7 +8,7 @@ Stage B headroom at the release of code 000
 vrail rail 0 {rail_level}
 
 * STAGE A OUTPUT
-* dva is the smallest stack drop of code 000, where the rail is lowest at the release
+* dva is taken as the stack drop of code 000, under the 0.08 V of the first circuit, so the rail is low
 bstage_a va 0 v=max(v(rail)-dva, 0)
 
 * HYSTERESIS SWITCH HELD ON
