@@ -46,7 +46,7 @@ xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=6 m=6 as=1.
 xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmndown hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xmhold vc hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xmhold vc hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt, since a standard device at a 0.3 V hold lost to MP6 at ss 0 C
 xmkick vrail hold bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmpre g hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 

@@ -21,10 +21,9 @@ xs2 g2 trim1 g1 g1 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 
 xs4 g4 trim2 g2 g2 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * FIXED SEGMENT
-* 56 mV centres code 100 at 0.80 V for V_B = 0.55 V. The trigger falls about 3 mV a finger
-* from 12 to 18 fingers and 1.3 mV a finger from 18 to 26, and for V_B of about 0.61 V or
-* more the segment goes entirely.
-xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=18 m=18 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+* 10 fingers centre code 100 at 0.80 V on stage B's 0.537 V at tt. The trigger rises about
+* 2 mV for each finger taken out near this size.
+xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=10 m=10 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
 
 * DETECTOR
 xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; only a switch once va follows
