@@ -50,8 +50,8 @@ def printed_figures(text):
     return figures
 
 
-def probed_deck(folder):
-    """The lag deck with the inner nets added to its ramp file."""
+def probed_deck(folder, core):
+    """The lag deck with the inner nets added to its ramp file, and the core extracted where one is given."""
     columns = " ".join(PROBES.values())
     text = LAG_DECK.read_text().replace("save v(ramp) v(rail) v(rst_n)", f"save v(ramp) v(rail) v(rst_n) {columns}")
     text = text.replace("wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n)", f"wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n) {columns}")
@@ -59,13 +59,15 @@ def probed_deck(folder):
         raise waveforms.MeasurementError(f"{LAG_DECK} no longer writes lag_ramp.dat as expected")
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "lag.sp"
-    # the copy lives in the run folder, so its include points back at the cells
-    path.write_text(text.replace(".include ../cells/", f".include {ROOT}/cells/"))
+    include = ".include ../cells/rail_monitor.spice"
+    if include not in text:
+        raise waveforms.MeasurementError(f"{LAG_DECK} no longer includes the monitor as expected")
+    path.write_text(text.replace(include, "\n".join(ramp_runs.monitor_lines(core))))
     return path
 
 
-def run_monitor(name, process, temp, slope, folder):
-    block_sim.run(probed_deck(folder), folder, process, temp, params=[("slope", slope)])
+def run_monitor(process, temp, slope, folder, core):
+    block_sim.run(probed_deck(folder, core), folder, process, temp, params=[("slope", slope)])
     columns = ["v(ramp)", "v(rail)", "v(rst_n)", *PROBES.values()]
     ramp, rail, out, *inner = waveforms.read_wrdata(folder / "lag_ramp.dat", columns)
     figures = waveforms.release_figures(rail, out, ramp)
@@ -81,9 +83,9 @@ def run_monitor(name, process, temp, slope, folder):
     return result
 
 
-def run_trim(name, process, slope, folder):
+def run_trim(process, slope, folder, core):
     runs = [(f"{code:03b}", ramp_runs.code_bits(code)) for code in range(8)]
-    ramp_runs.simulate(folder, "trim", ramp_runs.deck({"slope": slope}, runs, temp=27, process=process))
+    ramp_runs.simulate(folder, "trim", ramp_runs.deck({"slope": slope}, runs, temp=27, process=process, core=core))
     triggers = [ramp_runs.trigger(folder, label) for label, _ in runs]
     if any(value is None for value in triggers):
         missing = [label for (label, _), value in zip(runs, triggers) if value is None]
@@ -98,13 +100,13 @@ def run_block(deck, process, temp, slope, folder):
 
 def job(task):
     """One simulation of one crossing; a failure is returned as text, since a crossing's failures are recorded."""
-    kind, crossing, deck, folder = task
+    kind, crossing, deck, folder, core = task
     name, process, temp, slope, _ = crossing
     try:
         if kind == "monitor":
-            return task, run_monitor(name, process, temp, slope, folder)
+            return task, run_monitor(process, temp, slope, folder, core)
         if kind == "trim":
-            return task, run_trim(name, process, slope, folder)
+            return task, run_trim(process, slope, folder, core)
         return task, run_block(deck, process, temp, slope, folder)
     except (waveforms.MeasurementError, SystemExit, OSError) as error:
         return task, {"error": str(error) or type(error).__name__}
@@ -145,14 +147,16 @@ def volts(value):
     return "" if value is None else f"{value:.3f}"
 
 
-def report(results):
+def report(results, core):
+    netlist = ("the detector core extracted from its layout (``signoff extract``) and the output buffer's schematic"
+               if core else "the schematic with estimated loads")
     lines = [
         "Crossings",
         "=========",
         "",
         "This page is written by ``make crossings`` (scripts/crossings.py), which runs the lag bench (code 100, the",
-        "crossing's ramp and one 1000 times slower), the trim sweep of the eight codes at 27 C on the crossing's ramp,",
-        "and each block bench in benches/blocks/ once at every crossing, on the schematic with estimated loads.",
+        "crossing's ramp and one 1000 times slower) and the trim sweep of the eight codes at 27 C on the crossing's",
+        f"ramp on {netlist}, and each block bench in benches/blocks/ once on the blocks' schematics.",
         "A crossing fails when ``function`` is 0, when no trim code brings the trigger to 0.80 V +- 50 mV at 27 C, or,",
         "except at ss and 0 C on the 1 V/ms ramp, where lag and hysteresis are only recorded, when the hysteresis",
         "leaves 20 to 60 mV or an edge lags more than 10 mV.",
@@ -212,16 +216,19 @@ def main():
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "crossings", help="run folders, one for each simulation")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.rst")
     parser.add_argument("-j", "--jobs", type=int, default=2)
+    parser.add_argument("--core", type=Path, help="extracted netlist of detector_core for the monitor's runs")
     parser.add_argument("--only", nargs="+", choices=[crossing[0] for crossing in CROSSINGS], help="some crossings, while working")
     arguments = parser.parse_args()
     crossings = [crossing for crossing in CROSSINGS if not arguments.only or crossing[0] in arguments.only]
+    if arguments.core and not arguments.core.is_file():
+        sys.exit(f"crossings: no extracted core at {arguments.core}")
 
     tasks = []
     for crossing in crossings:
         base = arguments.dir.resolve() / crossing[0]
-        tasks.append(("monitor", crossing, None, base / "monitor"))
-        tasks.append(("trim", crossing, None, base / "trim"))
-        tasks += [("block", crossing, deck, base / deck.stem) for deck in BLOCK_DECKS]
+        tasks.append(("monitor", crossing, None, base / "monitor", arguments.core))
+        tasks.append(("trim", crossing, None, base / "trim", arguments.core))
+        tasks += [("block", crossing, deck, base / deck.stem, None) for deck in BLOCK_DECKS]
     with ProcessPoolExecutor(arguments.jobs) as pool:
         done = {(task[0], task[1][0], task[2]): figures for task, figures in pool.map(job, tasks)}
 
@@ -229,7 +236,7 @@ def main():
     for crossing in crossings:
         blocks = {deck.stem: done[("block", crossing[0], deck)] for deck in BLOCK_DECKS}
         results.append((crossing, done[("monitor", crossing[0], None)], done[("trim", crossing[0], None)], blocks))
-    arguments.out.write_text(report(results))
+    arguments.out.write_text(report(results, arguments.core))
 
     failed = [crossing[0] for crossing, monitor, trim, _ in results if misses(crossing, monitor, trim)]
     print(f"crossings: {len(crossings) - len(failed)} pass, {len(failed)} fail{': ' + ' '.join(failed) if failed else ''}")

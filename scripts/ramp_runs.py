@@ -15,6 +15,7 @@ import waveforms  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trigger.sp"
 TOP = ROOT / "cells" / "rail_monitor.spice"
+BUFFER = ROOT / "cells" / "output_buffer.spice"
 MID_CODE = 4
 TEMPERATURES = {"cold": 0, "room": 27, "hot": 70}
 
@@ -28,12 +29,19 @@ def under_signoff():
     return bool(os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"))
 
 
-def circuit_lines(temp, process="tt"):
+def monitor_lines(core=None):
+    """The monitor's cells from cells/, or with the detector core taken from an extracted netlist."""
+    if core is None:
+        return [f'.include "{TOP}"']
+    return [f'.include "{Path(core).resolve()}"', f'.include "{BUFFER}"', top_cell()]
+
+
+def circuit_lines(temp, process="tt", core=None):
     """Models and cells: signoff's header and netlist where they are given, else the kit at process and cells/ directly."""
     if under_signoff():
         lines = [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"', top_cell()]
     else:
-        lines = [block_sim.header(process, 27), f'.include "{TOP}"']
+        lines = [block_sim.header(process, 27), *monitor_lines(core)]
     lines.append(f'.include "{block_sim.KIT_CELLS}"')
     if temp is not None:
         # the last .temp wins over the header's
@@ -41,14 +49,14 @@ def circuit_lines(temp, process="tt"):
     return lines
 
 
-def deck(params, runs, temp=None, process="tt"):
+def deck(params, runs, temp=None, process="tt", core=None):
     """The template's circuit with given parameters, and one transient a code: runs is [(label, {param: value})]."""
     body = []
     for line in TEMPLATE.read_text().split("\n")[1:]:
         if line.strip().lower().startswith(".control"):
             break
         if line.strip().lower().startswith(".include"):
-            body += circuit_lines(temp, process)
+            body += circuit_lines(temp, process, core)
         elif line.strip().lower().startswith(".tran"):
             body += [f".param {name}={value}" for name, value in params.items()]
             body.append(line)
