@@ -1,45 +1,60 @@
 Design notes
 ============
 
-These notes keep each design failure met while sizing the rail monitor, with its cause and fix, and the failures that are still open. Figures are from the schematic. "Sim all" names the run ``signoff sim signoff/rail_monitor.toml ramp ripple current trim tempco switch_drop``, "block" names ``make blocks`` (tt, 27 C), and device figures come from ``make tables`` (doc/tables/).
+These notes keep each design failure met while sizing the rail monitor, with its cause and fix, and the failures that are still open. "Sim all" names the run ``signoff sim signoff/rail_monitor.toml ramp lag ripple current trim tempco switch_drop`` on the schematic with estimated loads (every corner, with the mismatch samples of the rows). "Block" names ``scripts/block_sim.py`` on a deck of benches/blocks/ at the corner given (``make blocks`` runs them at tt and 27 C). "Crossings" names ``make crossings`` (doc/crossings.rst). Device figures come from ``make tables`` (doc/tables/). Every figure below is from the schematic unless it says that it comes from the extracted core.
 
 Sizing
 ------
 
-The kit's standard and high-Vt devices leak femtoamps at V_GS = 0 (doc/tables/tt_27.txt: pfet_01v8 at L = 1 um leaks 1e-15 A a square). Only pfet_01v8_lvt leaks usefully, about 1.2e-11 A a square at L = 1 um and 27 C, and nfet_01v8_lvt leaks about 1 pA for each um of width. So every PMOS leaker, stack unit, MP2 and trim switch is pfet_01v8_lvt, and MN1 is nfet_01v8_lvt.
+The kit's standard and high-Vt devices leak femtoamps at V_GS = 0 (doc/tables/tt_27.txt: pfet_01v8 at L = 1 um leaks 1e-15 A a square). Only pfet_01v8_lvt leaks usefully, about 1.2e-11 A a square at L = 1 um and 27 C, and nfet_01v8_lvt leaks about 1 pA for each um of width at L = 0.15 um. So every PMOS leaker, stack unit, MP2 and trim switch is pfet_01v8_lvt, and MN1 is nfet_01v8_lvt.
 
-Stage A is built from one finger, 2.9 x 0.7 um, so the units, the fixed segment and MP1 track over corners. A unit is 26 fingers and MP1 is 28, which makes the unit drop 43.7 mV at 2.2 nA (block, stack_detector). V_B rises about 0.08 V for each volt of rail, so each trigger step is about 1.08 units, and the whole-circuit steps are 46.2 to 48.3 mV (sim all, trim at tt). The fixed segment is 7 fingers. One finger less raises the trigger by about 4 mV, which is the centring knob.
+Stage A is built from one finger, 2.9 x 0.7 um, so the units, the fixed segment and MP1 track over corners. A unit is 23 fingers (47 um2) and MP1 is 28. Stage B's V_B no longer moves with the rail, so each trigger step is one unit plus the residual drops of the switches: 46.3 to 48.2 mV at tt, with ranges of 189 and 143 mV (sim all, trim). That unit sits about 3 mV inside both ends of the window that the step and range rows leave (46.7 to 50 mV), which is as central as the switch drops allow. The fixed segment is 10 fingers, which puts code 100 at 0.804 V at tt. Taking a finger out raises the trigger about 2 mV.
 
-Stage B has MN1 at 160/0.15 um in 16 fingers (24 um2) and MN2, MN3 at 8/1 um. MH is 9.2/1 um, 1.15 times MN2, so k = 2.15 and the DC hysteresis is 29.3 mV at tt (block, n_detector). The deep n-well is tied to vrail, which puts the p-well junction (about 71 fF) between vb and vrail.
+Stage B mirrors the leakage of MN1 (nfet_01v8_lvt, 110 fingers of 10/0.5 um, 550 um2, gate, source and body at vss) onto ``vb`` through a pfet_01v8_lvt mirror of 2/8 um devices, with MPo built from five copies of MPr (K = 5). K times I_L is 2.95 nA at tt and 200 pA at ss and 0 C (block, n_detector_release). A cascode (lvt, 20/0.5 um) holds MN1's drain at 120 to 175 mV at every corner and temperature, biased by a leg of its own flavour: an lvt leaker (4 fingers of 10/0.5 um) over two lvt diodes of 0.42/8 um, held to vss by a 5 x 5 um MIM capacitor. MN1's current then rises only 2% from a 0.8 V to a 1.8 V rail. MN2 and MH are 12/0.5 um standard devices and MN3 is an lvt 36/2 um diode, which sets V_B at 0.537 V at tt, 0.481 V at ss and 0 C and 0.624 V at ff and 70 C (block, n_detector). V_B moves less than 2 mV for each volt of rail. MH equals MN2, so k = 2 and the DC hysteresis is 24.5 mV at tt and 22.1 to 28.5 mV over tt, ss and ff at 0, 27 and 70 C, sf and fs at 27 C (block, n_detector).
 
-The supply current row is judged at tt and 27 C only, where the monitor draws 6.3 nA at most (sim all). The same bench at the other corners (``signoff sim signoff/rail_monitor.toml current --corner ss_cold,ff_hot``) gives 0.11 nA at ss_cold and 469 nA at ff_hot, because every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C. The chip's budget must allow for the hot, fast corner.
+The start-up holder watches the mirror itself. A copy of MPr drains into six of MN1's fingers (``ready``), and an inverter on ``ready`` drives ``hold``, which sits on a 7 x 7 um MIM capacitor to the rail. While ``hold`` is high it holds ``vc`` low, lifts the cascode bias and pulls the mirror gate down, so the mirror reaches its operating point before the rail does. Nothing of the holder sits on ``vb``, which carries 24.3 fF at tt with MPo's drains counted (block, n_detector_release, AC estimate).
+
+Stage C is unchanged. Its switching level is the rail less 0.33 to 0.38 V, and it follows B within 1 mV on both edges at tt, ss_cold and ff_hot (block, n_detector).
+
+A 1.6 pF MIM capacitor from ``va`` to the rail compensates stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop. The capacitor adds current to ``va`` in proportion to the drop's own rise with the rail (MP1's drain conductance), which offsets most of it at ss_cold. A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``.
+
+The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
+
+The supply current row is judged at tt and 27 C only, where the monitor draws 8.5 nA at most (sim all, current at codes 000 and 100). Stage A draws 4.0 nA at code 000, B 4.0 nA and C 0.5 nA at a 1.8 V rail (block). Every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C, so the chip's budget must allow for the hot, fast corner.
 
 Failures met and fixed
 ----------------------
 
-- **The first stack was too weak.** Wide L = 1 um devices leak only about 2.7 pA a square, so I_A was 235 pA and the unit drop 52 to 58 mV. Narrow 2.9 x 0.7 um fingers leak about 4.5 times more for each um2 of gate. Stage A now runs at 2.2 nA at the trip.
+First circuit:
+
+- **The first stack was too weak.** Wide L = 1 um devices leak only about 2.7 pA a square, so I_A was 235 pA and the unit drop 52 to 58 mV. Narrow 2.9 x 0.7 um fingers leak about 4.5 times more for each um2 of gate.
 - **nf hid most of the leakage.** The kit's models bin on the total width, so a 28-finger device written with nf simulates as one wide device with a fifth of the leakage. The fingers are written as separate devices with ``m`` and ``mult`` on the kit device, so each keeps the mismatch of its whole gate area.
-- **gmin distorted the cold corners.** ngspice's default gmin of 1 pS across every junction adds a picoamp a volt, which raised MP1's current by about 15 pA at ss and 0 C (40%) and ΔV_A by 58 mV. Every simulation now runs with ``gmin=1e-15``, set in the sign-off configuration and in ``scripts/block_sim.py``. The whole circuit converges with it.
-- **Trigger steps ran 53 to 54 mV with a 48.7 mV unit.** V_B rises with the rail (MN1 at L = 0.15 um, and MP1's own DIBL), so each step is longer than one unit. The unit was cut to 43.7 mV.
-- **Code 000 drew 4.39 nA in stage A at a 1.8 V rail.** MP1 sees 1.73 V there. MP1 went from 31 to 28 fingers.
-- **vb lagged the rail at start-up.** The first cut hung the p-well load from vb to vss, so on a 1 V/ms ramp at tt ``rst_n`` released falsely between a 0.3 and a 0.63 V rail. Drawn as the p-well to deep-n-well junction from vb to vrail, it holds vb with the rail, and ``vc`` stays below 2 mV up to the release at ff at 0 and 70 C on 1 V/ms.
+- **gmin distorted the cold corners.** ngspice's default gmin of 1 pS across every junction adds a picoamp a volt, which raised MP1's current by about 15 pA at ss and 0 C (40%) and ΔV_A by 58 mV. Every simulation now runs with ``gmin=1e-15``, set in the sign-off configuration and in ``scripts/block_sim.py``.
 - **The DC hysteresis collapsed in a closed-loop DC sweep.** ngspice solves onto the low branch at the jump. The block bench takes the two thresholds from open-loop copies with the switch held off and on.
 - **The finisher set most of the V_B mismatch.** A minimum-size finisher (0.42/0.15 um) gave 6.6 mV of V_B sigma. At 0.42/2 um, with MP6 at 0.84/2 um, it is 3.5 mV.
-- **rst_n sat half released at a 0.25 to 0.3 V rail at ff and 70 C.** In the buffer's second inverter the lvt PMOS at V_SG = 0 leaked as much as the standard NMOS pulled at V_GS = rail. The second inverter now has an lvt NMOS (1/0.5 um) and a long narrow lvt PMOS (1/2 um), and function is met at every corner (sim all).
 - **The supply current rang.** With trapezoidal integration the probe current swung from -0.4 to +2 nA around a 0.85 nA mean on the rising ramp. Every bench runs with ``method=gear``.
+- **The ramp set the hysteresis.** The first stage B had MN1 in its own p-well with its body at ``vb``, and MN1 leaked only about 2 pA for each fF of that p-well at tt, 35 times less at ss and 0 C. ``vb`` lagged about 39 mV an edge at tt, so the row read 115 mV at tt and 241 mV at ss_cold. Three attempts on MN1 (L = 0.35 um, wider fingers, W = 160 um) left it at 107 to 220 mV for B and C alone. The fix is the mirrored leaker above. The ramp hysteresis is now 31.4 to 37.1 mV at the three corners and each edge lags its DC level by 6 mV or less (sim all, ramp and lag).
+
+Mirrored stage B:
+
+- **False release at a 0.54 V rail at ss, 0 C on 1 V/ms.** The first holder released on ``va``, and ``hold`` and ``vb`` lagged the rail on capacitance to vss. ``hold`` now sits on a MIM capacitor to the rail, and while it is high it lifts the cascode bias and pulls the mirror gate down.
+- **MN1 starved at sf.** The mirror at 1/16 um needed 0.52 V of V_SG, which left the cascode 7 mV and MN1 69 mV at the release of code 000. MPr is now 2/8 um, and MN1 keeps 120 mV there (block, n_detector_release).
+- **V_B was 0.58 V at 3 nA.** MN3 is now an lvt 36/2 um diode, which gives 0.537 V and a lower released ``vb`` for the finisher.
+- **Stage B drew over 4 nA at 1.8 V.** MPo's output conductance at L = 8 um and the holder's leaker added to K times I_L. The ready leaker went from 12 to 6 fingers.
+- **vc rose to 0.28 V at a 0.3 V rail at ss and 0 C on 0.1 V/ms.** The capacitor on ``va`` lifts ``va`` with the rail there, MN2 pulls ``vb`` down while the mirror is still off, and the holder's standard 0.42/1 um NMOS at a 0.27 V gate lost to MP6. The ripple bench gave 3 edges and a glitch at ss_cold (sim all). The holder's device on ``vc`` is now an lvt 2/0.5 um NMOS, and the ripple bench gives one edge and no glitch at every corner, and at sf and fs (sim all, block runs of the ripple deck).
+
+Stage A and the buffer:
+
+- **Stage A lagged 8 mV an edge at ss_cold.** Each unit's n-well (about 31 fF) hangs from its node to the substrate and charges through the devices above it. The 1.6 pF capacitor from ``va`` to the rail brings the whole monitor's lag at ss_cold to 2.0 mV rising and 5.9 mV falling (sim all, lag), against 15.0 and 16.4 mV without it and 9.5 and 11.2 mV with 0.8 pF (lag deck by hand at ss and 0 C).
+- **va stayed up on a fast falling rail.** At ss and 0 C on 1 V/ms the stack's own well charge drains into ``va``, 0.12 V above its DC level at a 0.5 V rail with the capacitor alone. Doubling MP1 cost 7.9 nA at tt, and a pull-down sensed by an lvt device was on at DC (575 nA at tt). The pull-down sensed by a standard PMOS leaves ``va`` 0.02 V above its DC level there and changes no trip at the CI corners (block, stack_detector).
+- **rst_n sat at 0.17 V at a 0.25 V rail at fs.** At fs the lvt PMOS at V_SG = 0 leaks about as much as the lvt NMOS carries at V_GS = 0.25 V for equal squares (160 against 152 pA). The buffer is now ratioed as above. A standard PMOS held ``rst_n`` low but took 21 us to reach half rail at sf and 0 C.
+- **Kit diode areas are scaled.** Under the kit's scale option a diode's area is given in scaled units, so ``area=400`` is not 400 um2. This ended the simulated attempt at a junction diode for the temperature stretch row.
 
 Open failures
 -------------
 
-- **Hysteresis on the ramp.** The DC hysteresis is 29 mV at tt, but the row reads 115 mV at tt and 241 mV at ss_cold (sim all). ff_hot gives 50.5 mV. The excess is the lag of vb, about 39 mV an edge at tt for stages B and C alone (block, n_detector). vb must move about 0.2 to 0.3 V before C switches, and only MN1's current less MN2's can move it. That current grows from zero as the rail moves on, so the lag is about sqrt(4 n V_T S Q / I_B), with Q the charge on vb. MN1 leaks about 2 pA for each fF of its own p-well at tt and about 35 times less at ss and 0 C, so resizing MN1 does not change the ratio. Three recorded attempts, with the ramp hysteresis of B and C alone at tt:
-
-  - MN1 at L = 0.35 um, W = 120 um: 220 mV.
-  - MN1 at L = 0.15 um, W = 80 to 120 um with wide fingers: 112 to 114 mV.
-  - MN1 at L = 0.15 um, W = 160 um: 107 mV (kept).
-
-  Moving C's threshold or changing the finisher changed the total lag by less than 10%. A pull-up with far more current for each fF on vb is needed, which changes stage B and goes to a design review first. One candidate was tried in a block run: a pfet_01v8_lvt leaker (1/0.5 um, gate and body on vrail) in place of MN1 gave 51 mV at tt and 40 mV at ff_hot, but 206 mV at ss_cold, and V_B then spread from 0.20 to 0.70 V over the corners. It is not a fix by itself.
-- **Stage C follows B by 19 mV on the falling edge** at tt (block, n_detector), against 5 mV in the plan. vb has to rise from its released level to C's threshold, at 0.59 of the rail, on the same small current.
-- **No reassert at ss and 0 C on 1 V/ms** (a crossing outside CI, block runs). The p-well coupling drags vb below ground as the rail falls, because C_pwell times the slope (about 70 pA) is ten times I_B, and va cannot follow the falling rail against 25 pA of leakage. Tying the deep n-well to vb instead brings back the false release at start-up.
-- **Stage A lag** is 7.8 mV an edge at ss_cold and 6.2 mV at ff and 0 C on 1 V/ms (block, stack_detector, code 100), against 5 mV. About 700 fF of weighted well load sits under the stack, and the 4 nA budget at 1.8 V holds I_A to 2.2 nA at the trip.
-- **Leaker DIBL.** I(1.8 V)/I(trip) is 1.6 for MP1 (block) and about 7 for MN1, against 1.5. Longer leakers cost gate area and lag. The supply current is still 6.3 nA (sim all).
-- **The finisher leaks 0.18 of MP5's current** with its gate at the released vb (block, restoring_detector), against 0.1. MP6 is nanoamps strong at that point, so C holds high.
+- **Early release on slow PMOS with a fast ramp.** Where the capacitor's current S·C reaches the stack's current, it holds ``va`` up with the rail before the stack conducts, and B trips near V_B whatever the code. At sf and 27 C on 0.1 V/ms stage A carries about 130 pA against 160 pA of S·C, and the monitor releases 60 mV before its DC trigger, so its ramp hysteresis is negative. At ss on 1 V/ms the codes span only 0.62 to 0.67 V at 27 C. Without the capacitor the same cases lag instead (40 and 47 mV at sf, 112 and 179 mV at ss and 27 C on 1 V/ms, lag deck by hand). See doc/crossings.rst.
+- **No reassert at ss and 0 C on 1 V/ms** (crossings). The bias leg's picoamps cannot follow a 1 V/ms rail, so V_B sits about 0.1 V above its DC value there.
+- **Temperature stretch.** The untrimmed shift to 70 C is +101 to +114 mV against the stretch row's 80 mV (sim all, tempco). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
+- **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.27 for the bias leaker, 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 8.5 nA (sim all).
+- **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.
