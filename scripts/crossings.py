@@ -32,8 +32,14 @@ CROSSINGS = [
     ("fs_27c", "fs", 27, 0.1, True),
 ]
 
-# inner nets of the monitor written beside the output on the crossing's ramp
-PROBES = {"va": "v(xdut.xcore.va)", "vb": "v(xdut.xcore.vb)", "vc": "v(xdut.vc)"}
+# inner nets of the monitor written beside the output on the crossing's ramp; an extracted core is flat,
+# so stage B's mirror gate is xb_g there
+PROBES = {"va": "v(xdut.xcore.va)", "vb": "v(xdut.xcore.vb)", "vc": "v(xdut.vc)", "gate": "v(xdut.xcore.xb.g)"}
+EXTRACTED_PROBES = PROBES | {"gate": "v(xdut.xcore.xb_g)"}
+
+
+def probes(core):
+    return EXTRACTED_PROBES if core else PROBES
 
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.I)
 
@@ -52,7 +58,7 @@ def printed_figures(text):
 
 def probed_deck(folder, core):
     """The lag deck with the inner nets added to its ramp file, and the core extracted where one is given."""
-    columns = " ".join(PROBES.values())
+    columns = " ".join(probes(core).values())
     text = LAG_DECK.read_text().replace("save v(ramp) v(rail) v(rst_n)", f"save v(ramp) v(rail) v(rst_n) {columns}")
     text = text.replace("wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n)", f"wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n) {columns}")
     if text.count(columns) != 3:
@@ -68,18 +74,20 @@ def probed_deck(folder, core):
 
 def run_monitor(process, temp, slope, folder, core):
     block_sim.run(probed_deck(folder, core), folder, process, temp, params=[("slope", slope)])
-    columns = ["v(ramp)", "v(rail)", "v(rst_n)", *PROBES.values()]
-    ramp, rail, out, *inner = waveforms.read_wrdata(folder / "lag_ramp.dat", columns)
+    columns = ["v(ramp)", "v(rail)", "v(rst_n)", *probes(core).values()]
+    ramp, rail, out, va, _, _, gate = waveforms.read_wrdata(folder / "lag_ramp.dat", columns)
     figures = waveforms.release_figures(rail, out, ramp)
     slow = waveforms.release_figures(*waveforms.read_wrdata(folder / "lag_slow.dat", ["v(rail)", "v(rst_n)", "v(ramp)"]))
     result = {key: figures[key] for key in ("trigger_v", "reassert_v", "hysteresis_v", "function", "failures") if key in figures}
     if "trigger_v" in slow and "reassert_v" in slow and "reassert_v" in figures:
         result |= waveforms.lag_figures(figures, slow)
     top = int(ramp.argmax())
-    falling = rail[top:]
-    below = (falling <= FALLING_PROBE_V).nonzero()[0]
+    below = (rail[top:] <= FALLING_PROBE_V).nonzero()[0]
     if len(below):
-        result["va_falling_v"] = float(inner[0][top + below[0]])
+        result["va_falling_v"] = float(va[top + below[0]])
+    if "trigger_v" in figures:
+        at_trigger = int((rail >= figures["trigger_v"]).nonzero()[0][0])
+        result["mirror_vsg_v"] = float(rail[at_trigger] - gate[at_trigger])
     return result
 
 
@@ -197,6 +205,8 @@ def report(results, core):
         title = f"{process}, {temp} C, {slope:g} V/ms"
         details += [title, "-" * len(title), ""]
         details += [f"- {reason}" for reason in found] or ["- No miss."]
+        if "mirror_vsg_v" in monitor:
+            details.append(f"- The mirror's V_SG is {monitor['mirror_vsg_v']:.3f} V at the trigger.")
         if "va_falling_v" in monitor:
             details.append(f"- ``va`` is {monitor['va_falling_v']:.3f} V as the falling rail passes {FALLING_PROBE_V} V.")
         if "triggers" in trim:
