@@ -53,7 +53,13 @@ Stage A and the buffer:
 Open failures
 -------------
 
-- **Early release on slow PMOS with a fast ramp.** Where the capacitor's current S·C reaches the stack's current, it holds ``va`` up with the rail before the stack conducts, and B trips near V_B whatever the code. At sf and 27 C on 0.1 V/ms stage A carries about 130 pA against 160 pA of S·C, and the monitor releases 60 mV before its DC trigger, so its ramp hysteresis is negative. At ss on 1 V/ms the codes span only 0.62 to 0.67 V at 27 C. Without the capacitor the same cases lag instead (40 and 47 mV at sf, 112 and 179 mV at ss and 27 C on 1 V/ms, lag deck by hand). See doc/crossings.rst.
+- **Early release on slow PMOS with a fast ramp.** Where the capacitor's current S·C reaches the stack's current, it holds ``va`` up with the rail before the stack conducts, and B trips near V_B whatever the code. At sf and 27 C on 0.1 V/ms stage A carries about 130 pA against 160 pA of S·C, and the monitor releases 60 mV before its DC trigger, so its ramp hysteresis is negative. At ss on 1 V/ms the codes span only 0.62 to 0.67 V at 27 C. Without the capacitor the same cases lag instead (40 and 47 mV at sf, 112 and 179 mV at ss and 27 C on 1 V/ms, lag deck by hand). See doc/crossings.rst. Three recorded attempts fed the capacitor into ``va`` through a current limiter, a V_GS = 0 leaker of MP1's fingers, so that it can push at most a fixed share of I_A at every corner (lag bench at ss_cold, crossings at sf and ss on 1 V/ms):
+
+  - A 4-finger limiter removed the early release (sf at 0.836 V) but left 10.5 mV of falling lag at ss_cold.
+  - Limiters of 12, 16 and 20 fingers gave 8.2 to 8.6 mV of falling lag at ss_cold and a trimmable trigger at sf and on the ss 1 V/ms ramp, but the limiter's own plate rode 0.56 V above ``va`` on a fast falling rail, so ``va`` sat at 0.55 V as the rail passed 0.5 V at ss and 0 C on 1 V/ms (0.33 V with the direct capacitor).
+  - A 20 or 24-finger limiter with a 1/0.5 um lvt clamp from its plate to ground brought that to 0.20 V and the sf hysteresis to 35 to 42 mV, but the clamp's leakage loads ``va`` at DC, the largest trim step rose to 49.7 mV at tt and the falling lag at ss_cold to 9.4 to 9.9 mV. A 0.42/1 um clamp kept the steps at 48.1 mV but lost the falling-rail drag again (0.33 V), and the sf trigger was still 16 to 25 mV early.
+
+  Each limiter leaves a CI row within 0.6 mV of its limit, so the direct capacitor is kept and the crossings at sf and at ss on 1 V/ms stay listed.
 - **No reassert at ss and 0 C on 1 V/ms** (crossings). The bias leg's picoamps cannot follow a 1 V/ms rail, so V_B sits about 0.1 V above its DC value there.
 - **Temperature stretch.** The untrimmed shift to 70 C is +101 to +114 mV against the stretch row's 80 mV (sim all, tempco). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.27 for the bias leaker, 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 8.5 nA (sim all).
