@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+import argparse
+import re
+from pathlib import Path
+
+import gdstk
+
+# LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+NSDM = (93, 44)
+PSDM = (94, 20)
+NPC = (95, 20)
+LVTN = (125, 44)
+
+GRID = 0.005
+
+# ROW DIMENSIONS
+STRIP = 0.36          # diffusion between gates, one licon column
+GATE_BAR_GAP = 0.26   # diffusion edge to poly bar
+GATE_BAR = 0.37
+TRACK = 0.32          # met2 track and met1 column width, one via1 with 0.085 enclosure
+TRACK_PITCH = 0.6
+STRIP_METAL = 0.26
+TAP_WIDTH = 0.41
+TAP_GAP = 0.4         # tap to diffusion
+WELL_MARGIN = 0.3
+WELL_SPACE = 1.27
+
+KIT = "sky130_fd_pr__"
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 6)
+
+
+# NETLIST SIZES
+
+def read_cells(folder):
+    """Instances of every subcircuit in the folder, by (subcircuit, instance)."""
+    devices = {}
+    for path in sorted(Path(folder).glob("*.spice")):
+        subcircuit = None
+        lines = []
+        for raw in path.read_text().splitlines():
+            line = raw.split(";")[0].rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                subcircuit = words[1]
+            elif words[0].lower() == ".ends":
+                subcircuit = None
+            elif subcircuit and words[0][0].lower() == "x":
+                params = dict(re.findall(r"(\w+)=([^\s]+)", line))
+                nodes = [word for word in words[1:] if "=" not in word]
+                devices[(subcircuit, words[0].lower())] = {
+                    "model": nodes[-1].removeprefix(KIT),
+                    "nodes": nodes[:-1],
+                    "w": float(params.get("w", 0)),
+                    "l": float(params.get("l", 0)),
+                    "mult": int(float(params.get("mult", 1))),
+                    "nf": int(float(params.get("nf", 1))),
+                }
+    return devices
+
+
+class Layout:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.tracks = {}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                                      layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, xc, yc, size):
+        half = size / 2
+        self.box(layer, xc - half, yc - half, xc + half, yc + half)
+
+    def via1(self, x, y):
+        self.square(VIA1, x, y, 0.15)
+        self.square(MET1, x, y, TRACK)
+        self.square(MET2, x, y, TRACK)
+
+    def via2(self, x, y):
+        self.square(VIA2, x, y, 0.2)
+        self.square(MET2, x, y, 0.4)
+        self.square(MET3, x, y, 0.4)
+
+    def hline(self, layer, x0, x1, y, width=TRACK):
+        self.box(layer, min(x0, x1) - width / 2, y - width / 2, max(x0, x1) + width / 2, y + width / 2)
+
+    def vline(self, layer, x, y0, y1, width=TRACK):
+        self.box(layer, x - width / 2, min(y0, y1) - width / 2, x + width / 2, max(y0, y1) + width / 2)
+
+    def label(self, net, x, y):
+        self.square(MET2_PIN, x, y, 0.2)
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
+
+    def licon_column(self, xc, y0, y1, enclosure):
+        """Licons along a strip, with li1 over them and mcons on the li1."""
+        first = y0 + enclosure
+        count = max(1, int((y1 - enclosure - first - 0.17) // 0.34) + 1)
+        for index in range(count):
+            self.box(LICON, xc - 0.085, first + 0.34 * index, xc + 0.085, first + 0.34 * index + 0.17)
+        top = first + 0.34 * (count - 1) + 0.17
+        self.box(LI, xc - 0.085, first - 0.08, xc + 0.085, top + 0.08)
+        mcons = max(1, int((top - first - 0.17) // 0.38) + 1)
+        for index in range(mcons):
+            self.box(MCON, xc - 0.085, first + 0.38 * index, xc + 0.085, first + 0.38 * index + 0.17)
+        return first - 0.06
+
+    # ROWS
+
+    def row(self, x0, y0, segments, pmos, lvt, body=None):
+        """One row of gate fingers on shared diffusion.
+
+        Each segment is a diffusion with its strip nets and the nets of the gates between them,
+        or "tap" for an n-tap between diffusions. Strip nets and the body get met2 tracks above
+        the row and gate nets get tracks below.
+        """
+        devices = [segment for segment in segments if segment != "tap"]
+        strips = [net for segment in devices for net in segment["strips"]]
+        gates = [net for segment in devices for net in segment["gates"]]
+        above = list(dict.fromkeys(strips + ([body] if pmos and body not in strips else [])))
+        below = list(dict.fromkeys(gates))
+        height = max(segment["w"] for segment in devices)
+
+        gate_bar_top = y0 + len(below) * TRACK_PITCH + 0.3
+        diff_y0 = gate_bar_top + GATE_BAR_GAP + GATE_BAR
+        diff_y1 = diff_y0 + height
+        track_y = {net: diff_y1 + 0.5 + TRACK_PITCH * index for index, net in enumerate(above)}
+        gate_y = {net: y0 + TRACK_PITCH * index + TRACK / 2 for index, net in enumerate(below)}
+
+        # n-taps at both ends of a PMOS row, so no p-diffusion is 15 um from one
+        if pmos:
+            segments = ["tap"] + list(segments) + ["tap"]
+        x = x0
+        taps = []
+        strip_columns = []
+        gate_runs = []
+        diff_boxes = []
+        for segment in segments:
+            if segment == "tap":
+                taps.append(x + TAP_WIDTH / 2)
+                x += TAP_WIDTH + TAP_GAP
+                continue
+            width, length = segment["w"], segment["l"]
+            start = x
+            for index, net in enumerate(segment["strips"]):
+                strip_columns.append((x + STRIP / 2, net, diff_y0, diff_y0 + width))
+                x += STRIP
+                if index < len(segment["gates"]):
+                    net_gate = segment["gates"][index]
+                    self.box(POLY, x, gate_bar_top - 0.01, x + length, diff_y0 + width + 0.13)
+                    if gate_runs and gate_runs[-1]["net"] == net_gate and gate_runs[-1]["end"] >= x - STRIP - 0.01:
+                        gate_runs[-1]["end"] = x + length
+                        gate_runs[-1]["centres"].append(x + length / 2)
+                    else:
+                        gate_runs.append({"net": net_gate, "start": x, "end": x + length, "centres": [x + length / 2]})
+                    x += length
+            self.box(DIFF, start, diff_y0, x, diff_y0 + width)
+            diff_boxes.append((start, x))
+            x += TAP_GAP if pmos else 0.5
+        x_end = x - (TAP_GAP if pmos else 0.5)
+
+        # implants and wells
+        implant = PSDM if pmos else NSDM
+        for start, stop in diff_boxes:
+            self.box(implant, start - 0.125, diff_y0 - 0.125, stop + 0.125, diff_y1 + 0.125)
+        if lvt:
+            self.box(LVTN, diff_boxes[0][0] - 0.18, diff_y0 - 0.18, diff_boxes[-1][1] + 0.18, diff_y1 + 0.18)
+        well = None
+        if pmos:
+            for tap_x in taps:
+                self.box(TAP, tap_x - TAP_WIDTH / 2, diff_y0, tap_x + TAP_WIDTH / 2, diff_y1)
+                self.box(NSDM, tap_x - TAP_WIDTH / 2 - 0.125, diff_y0 - 0.125, tap_x + TAP_WIDTH / 2 + 0.125,
+                         diff_y1 + 0.125)
+                bottom = self.licon_column(tap_x, diff_y0, diff_y1, 0.12)
+                self.box(MET1, tap_x - STRIP_METAL / 2, bottom, tap_x + STRIP_METAL / 2, track_y[body] + 0.16)
+                self.square(VIA1, tap_x, track_y[body], 0.15)
+            well = (x0 - WELL_MARGIN, diff_y0 - WELL_MARGIN, x_end + WELL_MARGIN, diff_y1 + WELL_MARGIN)
+            self.box(NWELL, *well)
+
+        # strips up to their tracks
+        for xc, net, bottom, top in strip_columns:
+            metal_bottom = self.licon_column(xc, bottom, top, 0.095)
+            self.box(MET1, xc - STRIP_METAL / 2, metal_bottom, xc + STRIP_METAL / 2, track_y[net] + 0.16)
+            self.square(VIA1, xc, track_y[net], 0.15)
+
+        # gate bars down to their tracks
+        bar_y = gate_bar_top - GATE_BAR / 2
+        for run in gate_runs:
+            self.box(POLY, run["start"], gate_bar_top - GATE_BAR, run["end"], gate_bar_top)
+            self.box(NPC, run["start"], gate_bar_top - GATE_BAR, run["end"], gate_bar_top)
+            for centre in run["centres"]:
+                self.square(LICON, centre, bar_y, 0.17)
+            self.box(LI, run["centres"][0] - 0.165, bar_y - 0.085, run["centres"][-1] + 0.165, bar_y + 0.085)
+            stub = run["centres"][0]
+            self.square(MCON, stub, bar_y, 0.17)
+            self.box(MET1, stub - STRIP_METAL / 2, gate_y[run["net"]] - 0.16, stub + STRIP_METAL / 2, bar_y + 0.145)
+            self.square(VIA1, stub, gate_y[run["net"]], 0.15)
+
+        # tracks over the row's width
+        left = x0 - 0.2
+        tracks = list(track_y.items()) + list(gate_y.items())
+        for net, y in tracks:
+            self.box(MET2, left, y - TRACK / 2, x_end + 0.2, y + TRACK / 2)
+
+        top = max(track_y.values()) + TRACK / 2
+        extent = (x0 - (WELL_MARGIN if pmos else 0.2), y0, x_end + (WELL_MARGIN if pmos else 0.2), top)
+        return {"tracks": tracks, "extent": extent, "well": well, "left": left, "right": x_end + 0.2}
+
+    # WIRING
+
+    def bus(self, net, y, xs, label=False):
+        self.hline(MET2, min(xs), max(xs), y)
+        if label:
+            self.label(net, min(xs), y)
+
+    def ring(self, x0, y0, x1, y1):
+        """P-substrate guard ring of ptap under li1, tied at its corners."""
+        width = TAP_WIDTH
+        for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
+                    (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
+            self.box(TAP, *box)
+            self.box(LI, *box)
+        self.box(PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+        self.box(PSDM, x0 - 0.125, y1 - width - 0.125, x1 + 0.125, y1 + 0.125)
+        self.box(PSDM, x0 - 0.125, y0 - 0.125, x0 + width + 0.125, y1 + 0.125)
+        self.box(PSDM, x1 - width - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+        for xc in frange(x0 + 0.5, x1 - 0.5, 1.0):
+            self.square(LICON, xc, y0 + width / 2, 0.17)
+            self.square(LICON, xc, y1 - width / 2, 0.17)
+        for yc in frange(y0 + 0.5, y1 - 0.5, 1.0):
+            self.square(LICON, x0 + width / 2, yc, 0.17)
+            self.square(LICON, x1 - width / 2, yc, 0.17)
+
+    def ring_tie(self, x, y, dx, dy):
+        """Mcon from the ring's li1 to met1 and via1 to met2 offset by (dx, dy).
+
+        Magic does not connect an mcon stacked under a via1, so the two are kept apart.
+        """
+        self.square(MCON, x, y, 0.17)
+        self.vline(MET1, x, y, y + dy) if dx == 0 else self.hline(MET1, x, x + dx, y)
+        self.via1(x + dx, y + dy)
+        return x + dx, y + dy
+
+    # CAPACITOR
+
+    def mim(self, x0, y0, width, length):
+        """Kit MIM capacitor: met3 bottom plate, capm, via3 to the met4 top plate.
+
+        Returns the met2 points of the top plate and the bottom plate.
+        """
+        self.box(CAPM, x0, y0, x0 + width, y0 + length)
+        self.box(MET3, x0 - 0.14, y0 - 0.14, x0 + width + 0.14, y0 + length + 1.2)
+        self.box(MET4, x0, y0, x0 + width, y0 + length)
+        for xc in frange(x0 + 0.5, x0 + width - 0.5, 1.0):
+            for yc in frange(y0 + 0.5, y0 + length - 0.5, 1.0):
+                self.square(VIA3, xc, yc, 0.2)
+
+        # top plate down to met2, clear of the bottom plate
+        tap_x = x0 + width + 2.0
+        self.box(MET4, x0 + width - 0.5, y0, tap_x + 0.4, y0 + 0.8)
+        self.square(VIA3, tap_x, y0 + 0.4, 0.2)
+        self.box(MET3, tap_x - 0.4, y0, tap_x + 0.4, y0 + 0.8)
+        self.via2(tap_x, y0 + 0.4)
+
+        bottom_x, bottom_y = x0 + width / 2, y0 + length + 0.8
+        self.via2(bottom_x, bottom_y)
+        return (tap_x, y0 + 0.4), (bottom_x, bottom_y)
+
+
+def frange(start, stop, step):
+    values = []
+    value = start
+    while value <= stop + 1e-9:
+        values.append(value)
+        value += step
+    return values
+
+
+def fingers(source, drain, gate, count, dummy_left, dummy_right, width, length):
+    """Strip and gate nets for count fingers sharing diffusion, source first, with end dummies.
+
+    A dummy's gate is tied to the diffusion on both its sides, since LVS drops a device only
+    when its gate, source and drain are one net.
+    """
+    strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
+    gates = [gate] * count
+    if dummy_left:
+        gates = [strips[0]] + gates
+        strips = [strips[0]] + strips
+    if dummy_right:
+        gates = gates + [strips[-1]]
+        strips = strips + [strips[-1]]
+    return {"strips": strips, "gates": gates, "w": width, "l": length}
+
+
+# ROW SETS
+
+def device(devices, cell, name, count=None, dummies=(True, True)):
+    """Segment of one kit device's fingers, with nets and sizes from the netlist."""
+    entry = devices[(cell, name)]
+    drain, gate, source, _body = entry["nodes"]
+    count = count or entry["mult"] * entry["nf"]
+    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"], entry["l"])
+
+
+def body_of(devices, cell, name):
+    return devices[(cell, name)]["nodes"][3]
+
+
+class RowSet:
+    """Rows stacked bottom up and wired at their right end by one met1 column a net."""
+
+    def __init__(self, lay, x0, y0, rows, pmos, lvt, body=None, gap=0.8):
+        self.lay = lay
+        self.rows = []
+        y = y0
+        for segments in rows:
+            row = lay.row(x0, y, segments, pmos, lvt, body)
+            self.rows.append(row)
+            y = row["extent"][3] + gap
+        if pmos and len(self.rows) > 1:
+            wells = [row["well"] for row in self.rows]
+            lay.box(NWELL, wells[0][0], wells[0][1], max(w[2] for w in wells), wells[-1][3])
+        self.left = min(row["extent"][0] for row in self.rows)
+        self.right = max(row["right"] for row in self.rows)
+        self.bottom = y0
+        self.top = self.rows[-1]["extent"][3]
+        self.nets = list(dict.fromkeys(net for row in self.rows for net, _ in row["tracks"]))
+        self.column_x = {net: self.right + 0.5 + TRACK_PITCH * index for index, net in enumerate(self.nets)}
+        self.end = self.right + 0.5 + TRACK_PITCH * len(self.nets) + 0.2
+
+    def wire(self, buses):
+        """Each net's column from its tracks to its bus, which is added to the bus's reach."""
+        for net in self.nets:
+            x = self.column_x[net]
+            ys = []
+            for row in self.rows:
+                for track_net, y in row["tracks"]:
+                    if track_net != net:
+                        continue
+                    self.lay.hline(MET2, row["right"], x, y)
+                    self.lay.via1(x, y)
+                    ys.append(y)
+            bus_y = buses.reach(net, x)
+            self.lay.vline(MET1, x, min(ys + [bus_y]), max(ys + [bus_y]))
+            self.lay.via1(x, bus_y)
+
+
+class Channel:
+    """Horizontal met2 buses, one track a net."""
+
+    def __init__(self, lay, y0, nets):
+        self.lay = lay
+        self.y = {net: y0 + TRACK / 2 + TRACK_PITCH * index for index, net in enumerate(nets)}
+        self.xs = {net: [] for net in nets}
+        self.top = y0 + TRACK_PITCH * len(nets)
+
+    def reach(self, net, x):
+        self.xs[net].append(x)
+        return self.y[net]
+
+    def draw(self, ports=()):
+        for net, xs in self.xs.items():
+            if not xs:
+                continue
+            self.lay.hline(MET2, min(xs), max(xs), self.y[net])
+            if net in ports:
+                self.lay.label(net, min(xs), self.y[net])
+
+
+def riser(lay, x, channels, net):
+    ys = [channel.reach(net, x) for channel in channels]
+    lay.vline(MET1, x, min(ys), max(ys))
+    for y in ys:
+        lay.via1(x, y)
+
+
+def tie(lay, point, channel, net, dx):
+    """From a capacitor plate's met2 landing to a bus, clear of the stacked via2."""
+    x, y = point
+    lay.hline(MET2, x, x + dx, y)
+    lay.via1(x + dx, y)
+    bus_y = channel.reach(net, x + dx)
+    lay.vline(MET1, x + dx, y, bus_y)
+    lay.via1(x + dx, bus_y)
+
+
+# FLOORPLAN
+
+STACK_NETS = ["vrail", "g1", "g2a", "g2", "g4a", "g4b", "g4c", "g4", "nf", "va", "vss", "trim0", "trim1", "trim2"]
+CORE_NETS = ["vrail", "va", "vss", "vb", "vc", "mg", "n1", "nb", "nd", "x", "h", "hr", "hi"]
+PORTS = ["vrail", "trim2", "trim1", "trim0", "vc", "vss"]
+UNIT_SPACE = WELL_SPACE + 0.3
+
+
+def draw(devices):
+    lay = Layout("detector_core")
+    stack = "stack_detector"
+
+    def unit(x, y, name, rows=2):
+        entry = devices[(stack, name)]
+        per_row = entry["mult"] // rows
+        counts = [per_row] * (rows - 1) + [entry["mult"] - per_row * (rows - 1)]
+        segments = [[device(devices, stack, name, count)] for count in counts]
+        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body_of(devices, stack, name))
+
+    def switch(x, y, name):
+        return RowSet(lay, x, y, [[device(devices, stack, name)]], pmos=True, lvt=True,
+                      body=body_of(devices, stack, name))
+
+    # band 1: first units and the trim switches, wired up
+    lower = []
+    x = 0.0
+    for name in ("xu1a", "xs1", "xu2a", "xs2", "xu2b", "xu4a", "xs4"):
+        rowset = unit(x, 0.0, name) if name.startswith("xu") else switch(x, 0.0, name)
+        lower.append(rowset)
+        x = rowset.end + UNIT_SPACE
+    channel_stack = Channel(lay, max(rowset.top for rowset in lower) + 1.0, STACK_NETS)
+
+    # band 2: the rest of the stack, wired down
+    upper = []
+    x = 3.0
+    y = channel_stack.top + 1.0
+    for name in ("xu4b", "xu4c", "xu4d", "xf1", "xmp2", "xmp1"):
+        if name == "xf1":
+            rowset = unit(x, y, name, rows=1)
+        elif name == "xmp2":
+            rowset = switch(x, y, name)
+        else:
+            rowset = unit(x, y, name)
+        upper.append(rowset)
+        x = rowset.end + UNIT_SPACE
+    for rowset in lower + upper:
+        rowset.wire(channel_stack)
+
+    return lay, channel_stack, lower + upper
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--cells", default="cells")
+    parser.add_argument("--out", default="build/gds/detector_core.gds")
+    args = parser.parse_args()
+
+    devices = read_cells(args.cells)
+    lay, channel, rowsets = draw(devices)
+    channel.draw(PORTS)
+
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library()
+    library.add(lay.cell)
+    library.write_gds(args.out)
+
+
+if __name__ == "__main__":
+    main()
