@@ -141,7 +141,8 @@ class Layout:
         devices = [segment for segment in segments if segment != "tap"]
         strips = [net for segment in devices for net in segment["strips"]]
         gates = [net for segment in devices for net in segment["gates"]]
-        above = list(dict.fromkeys(strips + ([body] if pmos and body not in strips else [])))
+        tapped = pmos or "tap" in segments
+        above = list(dict.fromkeys(strips + ([body] if tapped and body not in strips else [])))
         below = list(dict.fromkeys(gates))
         height = max(segment["w"] for segment in devices)
 
@@ -159,10 +160,12 @@ class Layout:
         strip_columns = []
         gate_runs = []
         diff_boxes = []
+        previous = None
         for segment in segments:
             if segment == "tap":
                 taps.append(x + TAP_WIDTH / 2)
                 x += TAP_WIDTH + TAP_GAP
+                previous = segment
                 continue
             width, length = segment["w"], segment["l"]
             start = x
@@ -179,9 +182,13 @@ class Layout:
                         gate_runs.append({"net": net_gate, "start": x, "end": x + length, "centres": [x + length / 2]})
                     x += length
             self.box(DIFF, start, diff_y0, x, diff_y0 + width)
-            diff_boxes.append((start, x))
-            x += TAP_GAP if pmos else 0.5
-        x_end = x - (TAP_GAP if pmos else 0.5)
+            if diff_boxes and previous != "tap":
+                diff_boxes[-1] = (diff_boxes[-1][0], x)
+            else:
+                diff_boxes.append((start, x))
+            previous = segment
+            x += TAP_GAP if pmos or "tap" in segments else 0.5
+        x_end = x - (TAP_GAP if pmos or "tap" in segments else 0.5)
 
         # implants and wells
         implant = PSDM if pmos else NSDM
@@ -190,14 +197,15 @@ class Layout:
         if lvt:
             self.box(LVTN, diff_boxes[0][0] - 0.18, diff_y0 - 0.18, diff_boxes[-1][1] + 0.18, diff_y1 + 0.18)
         well = None
+        for tap_x in taps:
+            self.box(TAP, tap_x - TAP_WIDTH / 2, diff_y0, tap_x + TAP_WIDTH / 2, diff_y1)
+            tap_implant = NSDM if pmos else PSDM
+            self.box(tap_implant, tap_x - TAP_WIDTH / 2 - 0.125, diff_y0 - 0.125, tap_x + TAP_WIDTH / 2 + 0.125,
+                     diff_y1 + 0.125)
+            bottom = self.licon_column(tap_x, diff_y0, diff_y1, 0.12)
+            self.box(MET1, tap_x - STRIP_METAL / 2, bottom, tap_x + STRIP_METAL / 2, track_y[body] + 0.16)
+            self.square(VIA1, tap_x, track_y[body], 0.15)
         if pmos:
-            for tap_x in taps:
-                self.box(TAP, tap_x - TAP_WIDTH / 2, diff_y0, tap_x + TAP_WIDTH / 2, diff_y1)
-                self.box(NSDM, tap_x - TAP_WIDTH / 2 - 0.125, diff_y0 - 0.125, tap_x + TAP_WIDTH / 2 + 0.125,
-                         diff_y1 + 0.125)
-                bottom = self.licon_column(tap_x, diff_y0, diff_y1, 0.12)
-                self.box(MET1, tap_x - STRIP_METAL / 2, bottom, tap_x + STRIP_METAL / 2, track_y[body] + 0.16)
-                self.square(VIA1, tap_x, track_y[body], 0.15)
             well = (x0 - WELL_MARGIN, diff_y0 - WELL_MARGIN, x_end + WELL_MARGIN, diff_y1 + WELL_MARGIN)
             self.box(NWELL, *well)
 
@@ -457,7 +465,97 @@ def draw(devices):
     for rowset in lower + upper:
         rowset.wire(channel_stack)
 
-    return lay, channel_stack, lower + upper
+    # stage B and C above their own channel
+    top = max(rowset.top for rowset in upper)
+    channel_core = Channel(lay, top + 1.0, CORE_NETS)
+    for index, net in enumerate(("vrail", "vss", "va")):
+        riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, channel_core), net)
+    y = channel_core.top + 1.0
+    core = []
+
+    # mirror, replica and the small vrail devices share one well
+    bstage = "n_detector"
+    mirror = devices[(bstage, "xmpr")]
+    for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmpo6", "xmph"):
+        assert (devices[(bstage, name)]["w"], devices[(bstage, name)]["l"]) == (mirror["w"], mirror["l"]), name
+    width, length = mirror["w"], mirror["l"]
+
+    def run(strips, gates, entry=None):
+        entry = entry or {"w": width, "l": length}
+        return {"strips": strips, "gates": gates, "w": entry["w"], "l": entry["l"]}
+
+    def single(cell, name):
+        drain, gate, source, _body = devices[(cell, name)]["nodes"]
+        return run([source, drain], [gate], devices[(cell, name)])
+
+    mirror_rows = [
+        [run(["vrail", "vrail", "vb", "vrail"], ["vrail", "mg", "mg"]), "tap",
+         run(["vrail", "vb", "vrail"], ["mg", "mg"]), "tap",
+         run(["vrail", "mg", "mg"], ["mg", "mg"])],
+        [run(["vrail", "vrail", "hr"], ["vrail", "mg"]), "tap",
+         run(["vrail", "vb", "vrail", "vrail"], ["mg", "mg", "vrail"])],
+        [single("restoring_detector", "xmp6"), single(bstage, "xmpi")],
+    ]
+    x = 3.0
+    mirror_set = RowSet(lay, x, y, mirror_rows, pmos=True, lvt=True, body="vrail")
+    core.append(mirror_set)
+    x = mirror_set.end + UNIT_SPACE
+
+    follower = RowSet(lay, x, y, [[single("restoring_detector", "xmp5")]], pmos=True, lvt=True,
+                      body=body_of(devices, "restoring_detector", "xmp5"))
+    core.append(follower)
+    x = follower.end + UNIT_SPACE + 1.0
+
+    # leaker with its cascode and bias leg, lvt
+    leaker = devices[(bstage, "xmn1")]
+    half = leaker["mult"] // 2
+    quarter = half // 2
+    leaker_rows = [
+        [device(devices, bstage, "xmn1", quarter), "tap", device(devices, bstage, "xmn1", half - quarter)],
+        [device(devices, bstage, "xmn1", quarter), "tap",
+         device(devices, bstage, "xmn1", leaker["mult"] - half - quarter)],
+        [single(bstage, name) for name in ("xmnc", "xmnb", "xmd1", "xmd2", "xmnh")],
+    ]
+    ring_left = x
+    x += 1.0
+    leaker_set = RowSet(lay, x, y + 1.0, leaker_rows, pmos=False, lvt=True, body="vss")
+    core.append(leaker_set)
+    x = leaker_set.end + 1.0
+
+    # matched detector stack with MH, then the holder and finisher
+    mn2, mn3 = devices[(bstage, "xmn2")], devices[(bstage, "xmn3")]
+    assert (mn2["w"], mn2["l"]) == (mn3["w"], mn3["l"])
+    matched_rows = [
+        [run(["vss", "vss", "x", "vb", "vb"], ["vss", "x", "va", "vb"], mn2),
+         run(["x", "x", "h", "h"], ["x", "va", "h"], devices[(bstage, "xmh")]),
+         single(bstage, "xsh")],
+        [single(bstage, "xmni"), single(bstage, "xmpd"), single("restoring_detector", "xmnf")],
+    ]
+    matched_set = RowSet(lay, x, y + 1.0, matched_rows, pmos=False, lvt=False)
+    core.append(matched_set)
+    ring_right = matched_set.end + 0.5
+    ring_top = max(leaker_set.top, matched_set.top) + 1.0
+    lay.ring(ring_left, y, ring_right, ring_top)
+    tie_x, tie_y = lay.ring_tie(ring_left + TAP_WIDTH / 2, y + 0.6, 0, -0.6)
+    lay.vline(MET1, tie_x, tie_y, channel_core.reach("vss", tie_x))
+    lay.via1(tie_x, channel_core.y["vss"])
+
+    for rowset in core:
+        rowset.wire(channel_core)
+
+    # capacitors to the right of the devices
+    x = max(ring_right, max(rowset.end for rowset in upper)) + 3.0
+    ramp = devices[(stack, "xcm")]
+    top_plate, bottom_plate = lay.mim(x, y + 2.0, ramp["w"], ramp["l"])
+    tie(lay, top_plate, channel_core, ramp["nodes"][0], 1.0)
+    tie(lay, bottom_plate, channel_core, ramp["nodes"][1], 1.0)
+    bias = devices[(bstage, "xcb")]
+    x += ramp["w"] + 5.0
+    top_plate, bottom_plate = lay.mim(x, y + 2.0, bias["w"], bias["l"])
+    tie(lay, top_plate, channel_core, bias["nodes"][0], 1.0)
+    tie(lay, bottom_plate, channel_core, bias["nodes"][1], 1.0)
+
+    return lay, (channel_stack, channel_core), lower + upper + core
 
 
 def main():
@@ -467,8 +565,9 @@ def main():
     args = parser.parse_args()
 
     devices = read_cells(args.cells)
-    lay, channel, rowsets = draw(devices)
-    channel.draw(PORTS)
+    lay, (channel_stack, channel_core), _rowsets = draw(devices)
+    channel_stack.draw(("vrail", "vss", "trim0", "trim1", "trim2"))
+    channel_core.draw(("vc",))
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library()
