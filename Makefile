@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks tables clean
+.PHONY: all check test ramp blocks tables layout clean
 
 all: test
 
@@ -32,6 +32,11 @@ tables:
 	$(PYTHON) scripts/device_tables.py --process tt --temp 27 --out doc/tables/tt_27.txt
 	$(PYTHON) scripts/device_tables.py --process ss --temp 0 --out doc/tables/ss_0.txt
 	$(PYTHON) scripts/device_tables.py --process ff --temp 70 --out doc/tables/ff_70.txt
+
+# drawn detector core; CELLS names the folder whose netlists give the device sizes
+CELLS ?= cells
+layout:
+	$(PYTHON) layout/draw_core.py --cells $(CELLS) --out build/gds/detector_core.gds
 
 clean:
 	rm -rf build
