@@ -36,7 +36,7 @@ def main():
     box = view.cellview(0).cell.bbox()
     height = int(args.width * box.height() / box.width())
     view.save_image_with_options(args.out, args.width, height, 0, 0, 0, db.DBox(), True)
-    print(f"{Path(sys.executable).name} layout/plot_core.py {args.gds} --out {args.out} --width {args.width}")
+    print(f"{sys.executable} layout/plot_core.py {args.gds} --out {args.out} --width {args.width}")
 
 
 if __name__ == "__main__":
