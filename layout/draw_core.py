@@ -228,11 +228,19 @@ class Layout:
             self.box(MET1, stub - STRIP_METAL / 2, gate_y[run["net"]] - 0.16, stub + STRIP_METAL / 2, bar_y + 0.145)
             self.square(VIA1, stub, gate_y[run["net"]], 0.15)
 
-        # tracks over the row's width
+        # tracks from their first via to the row's right end, to keep coupling down
+        reach = {}
+        for xc, net, _bottom, _top in strip_columns:
+            reach.setdefault(("above", net), xc)
+        for tap_x in taps:
+            reach[("above", body)] = min(reach.get(("above", body), tap_x), tap_x)
+        for run in gate_runs:
+            reach[("below", run["net"])] = min(reach.get(("below", run["net"]), run["centres"][0]), run["centres"][0])
         left = x0 - 0.2
-        tracks = list(track_y.items()) + list(gate_y.items())
-        for net, y in tracks:
-            self.box(MET2, left, y - TRACK / 2, x_end + 0.2, y + TRACK / 2)
+        tracks = [(net, y) for net, y in track_y.items()] + [(net, y) for net, y in gate_y.items()]
+        for side, mapping in (("above", track_y), ("below", gate_y)):
+            for net, y in mapping.items():
+                self.box(MET2, reach[(side, net)] - TRACK / 2, y - TRACK / 2, x_end + 0.2, y + TRACK / 2)
 
         top = max(track_y.values()) + TRACK / 2
         extent = (x0 - (WELL_MARGIN if pmos else 0.2), y0, x_end + (WELL_MARGIN if pmos else 0.2), top)
