@@ -350,7 +350,7 @@ def body_of(devices, cell, name):
 class RowSet:
     """Rows stacked bottom up and wired at their right end by one met1 column a net."""
 
-    def __init__(self, lay, x0, y0, rows, pmos, lvt, body=None, gap=0.8):
+    def __init__(self, lay, x0, y0, rows, pmos, lvt, body=None, gap=0.8, downward=True):
         self.lay = lay
         self.rows = []
         y = y0
@@ -366,8 +366,25 @@ class RowSet:
         self.bottom = y0
         self.top = self.rows[-1]["extent"][3]
         self.nets = list(dict.fromkeys(net for row in self.rows for net, _ in row["tracks"]))
-        self.column_x = {net: self.right + 0.5 + TRACK_PITCH * index for index, net in enumerate(self.nets)}
-        self.end = self.right + 0.5 + TRACK_PITCH * len(self.nets) + 0.2
+        self.column_x = {}
+        self.place_columns(downward)
+
+    def place_columns(self, downward):
+        """Columns of nets used only by the rows nearest the channel sit beside those rows.
+
+        A short row's tracks then stop at its own end instead of running beside the longer rows.
+        """
+        order = self.rows if downward else self.rows[::-1]
+        reach = {}
+        for index, row in enumerate(order):
+            for net, _ in row["tracks"]:
+                reach[net] = index
+        x = -1e9
+        for net in sorted(self.nets, key=lambda net: reach[net]):
+            start = max(row["right"] for row in order[:reach[net] + 1]) + 0.5
+            x = max(x + TRACK_PITCH, start)
+            self.column_x[net] = x
+        self.end = x + 0.2
 
     def wire(self, buses):
         """Each net's column from its tracks to its bus, which is added to the bus's reach."""
@@ -437,22 +454,23 @@ def draw(devices):
     lay = Layout("detector_core")
     stack = "stack_detector"
 
-    def unit(x, y, name, rows=2):
+    def unit(x, y, name, rows=2, downward=True):
         entry = devices[(stack, name)]
         per_row = entry["mult"] // rows
         counts = [per_row] * (rows - 1) + [entry["mult"] - per_row * (rows - 1)]
         segments = [[device(devices, stack, name, count)] for count in counts]
-        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body_of(devices, stack, name))
+        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body_of(devices, stack, name),
+                      downward=downward)
 
-    def switch(x, y, name):
+    def switch(x, y, name, downward=True):
         return RowSet(lay, x, y, [[device(devices, stack, name)]], pmos=True, lvt=True,
-                      body=body_of(devices, stack, name))
+                      body=body_of(devices, stack, name), downward=downward)
 
     # band 1: first units and the trim switches, wired up
     lower = []
     x = 0.0
     for name in ("xu1a", "xs1", "xu2a", "xs2", "xu2b", "xu4a", "xs4"):
-        rowset = unit(x, 0.0, name) if name.startswith("xu") else switch(x, 0.0, name)
+        rowset = unit(x, 0.0, name, downward=False) if name.startswith("xu") else switch(x, 0.0, name, downward=False)
         lower.append(rowset)
         x = rowset.end + UNIT_SPACE
     channel_stack = Channel(lay, max(rowset.top for rowset in lower) + 1.0, STACK_NETS)
@@ -497,12 +515,12 @@ def draw(devices):
         return run([source, drain], [gate], devices[(cell, name)])
 
     mirror_rows = [
+        [single("restoring_detector", "xmp6"), single(bstage, "xmpi")],
         [run(["vrail", "vrail", "vb", "vrail"], ["vrail", "mg", "mg"]), "tap",
          run(["vrail", "vb", "vrail"], ["mg", "mg"]), "tap",
          run(["vrail", "mg", "mg"], ["mg", "mg"])],
-        [run(["vrail", "vrail", "hr"], ["vrail", "mg"]), "tap",
-         run(["vrail", "vb", "vrail", "vrail"], ["mg", "mg", "vrail"])],
-        [single("restoring_detector", "xmp6"), single(bstage, "xmpi")],
+        [run(["vrail", "vrail", "vb", "vrail"], ["vrail", "mg", "mg"]), "tap",
+         run(["vrail", "hr", "hr"], ["mg", "hr"])],
     ]
     x = 3.0
     mirror_set = RowSet(lay, x, y, mirror_rows, pmos=True, lvt=True, body="vrail")
@@ -519,10 +537,10 @@ def draw(devices):
     half = leaker["mult"] // 2
     quarter = half // 2
     leaker_rows = [
+        [single(bstage, name) for name in ("xmnc", "xmnb", "xmd1", "xmd2", "xmnh")],
         [device(devices, bstage, "xmn1", quarter), "tap", device(devices, bstage, "xmn1", half - quarter)],
         [device(devices, bstage, "xmn1", quarter), "tap",
          device(devices, bstage, "xmn1", leaker["mult"] - half - quarter)],
-        [single(bstage, name) for name in ("xmnc", "xmnb", "xmd1", "xmd2", "xmnh")],
     ]
     ring_left = x
     x += 1.0
@@ -534,12 +552,12 @@ def draw(devices):
     mn2, mn3 = devices[(bstage, "xmn2")], devices[(bstage, "xmn3")]
     assert (mn2["w"], mn2["l"]) == (mn3["w"], mn3["l"])
     matched_rows = [
-        [run(["vss", "vss", "x", "vb", "vb"], ["vss", "x", "va", "vb"], mn2),
+        [single(bstage, "xmni"), single(bstage, "xmpd"), single("restoring_detector", "xmnf")],
+        [run(["vss", "vss", "x", "vb", "vb"], ["vss", "x", "va", "vb"], mn2), "tap",
          run(["x", "x", "h", "h"], ["x", "va", "h"], devices[(bstage, "xmh")]),
          single(bstage, "xsh")],
-        [single(bstage, "xmni"), single(bstage, "xmpd"), single("restoring_detector", "xmnf")],
     ]
-    matched_set = RowSet(lay, x, y + 1.0, matched_rows, pmos=False, lvt=False)
+    matched_set = RowSet(lay, x, y + 1.0, matched_rows, pmos=False, lvt=False, body="vss")
     core.append(matched_set)
     ring_right = matched_set.end + 0.5
     ring_top = max(leaker_set.top, matched_set.top) + 1.0
