@@ -22,6 +22,7 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    view.set_config("bitmap-oversampling", "2")
     view.load_layout(args.gds, 0)
     view.load_layer_props(str(LAYER_PROPERTIES))
     layout = view.cellview(0).layout()
@@ -30,12 +31,14 @@ def main():
     for node in view.each_layer():
         info = layout.get_info(node.layer_index()) if node.layer_index() >= 0 else None
         node.visible = bool(info) and (info.layer, info.datatype) in SHOWN
+        node.dither_pattern = 0
+        node.transparent = True
     view.max_hier()
     view.zoom_fit()
 
     box = view.cellview(0).cell.bbox()
     height = int(args.width * box.height() / box.width())
-    view.save_image_with_options(args.out, args.width, height, 0, 0, 0, db.DBox(), True)
+    view.save_image_with_options(args.out, args.width, height, 0, 2, 0, db.DBox(), False)
     print(f"{sys.executable} layout/plot_core.py {args.gds} --out {args.out} --width {args.width}")
 
 
