@@ -283,28 +283,30 @@ class Layout:
 
     # CAPACITOR
 
-    def mim(self, x0, y0, width, length):
+    def mim(self, x0, y0, width, length, top_y, bottom_y):
         """Kit MIM capacitor: met3 bottom plate, capm, via3 to the met4 top plate.
 
-        Returns the met2 points of the top plate and the bottom plate.
+        Each plate has a strap to the right that lands by via2 on a met2 bus at the given y.
+        Returns the x of the top and bottom landings.
         """
         self.box(CAPM, x0, y0, x0 + width, y0 + length)
-        self.box(MET3, x0 - 0.14, y0 - 0.14, x0 + width + 0.14, y0 + length + 1.2)
+        self.box(MET3, x0 - 0.14, y0 - 0.14, x0 + width + 0.14, y0 + length + 0.14)
         self.box(MET4, x0, y0, x0 + width, y0 + length)
         for xc in frange(x0 + 0.5, x0 + width - 0.5, 1.0):
             for yc in frange(y0 + 0.5, y0 + length - 0.5, 1.0):
                 self.square(VIA3, xc, yc, 0.2)
 
-        # top plate down to met2, clear of the bottom plate
-        tap_x = x0 + width + 2.0
-        self.box(MET4, x0 + width - 0.5, y0, tap_x + 0.4, y0 + 0.8)
-        self.square(VIA3, tap_x, y0 + 0.4, 0.2)
-        self.box(MET3, tap_x - 0.4, y0, tap_x + 0.4, y0 + 0.8)
-        self.via2(tap_x, y0 + 0.4)
-
-        bottom_x, bottom_y = x0 + width / 2, y0 + length + 0.8
+        bottom_x = x0 + width + 1.0
+        self.box(MET3, x0 + width, bottom_y - 0.3, bottom_x + 0.3, bottom_y + 0.3)
         self.via2(bottom_x, bottom_y)
-        return (tap_x, y0 + 0.4), (bottom_x, bottom_y)
+
+        # top plate landing clear of the bottom plate by capm.11 and capm.2b
+        top_x = x0 + width + 2.0
+        self.box(MET4, x0 + width - 0.5, top_y - 0.3, top_x + 0.3, top_y + 0.3)
+        self.square(VIA3, top_x, top_y, 0.2)
+        self.box(MET3, top_x - 0.3, top_y - 0.3, top_x + 0.3, top_y + 0.3)
+        self.via2(top_x, top_y)
+        return top_x, bottom_x
 
 
 def frange(start, stop, step):
@@ -430,16 +432,6 @@ def riser(lay, x, channels, net):
     lay.vline(MET1, x, min(ys), max(ys))
     for y in ys:
         lay.via1(x, y)
-
-
-def tie(lay, point, channel, net, dx):
-    """From a capacitor plate's met2 landing to a bus, clear of the stacked via2."""
-    x, y = point
-    lay.hline(MET2, x, x + dx, y)
-    lay.via1(x + dx, y)
-    bus_y = channel.reach(net, x + dx)
-    lay.vline(MET1, x + dx, y, bus_y)
-    lay.via1(x + dx, bus_y)
 
 
 # FLOORPLAN
@@ -569,17 +561,26 @@ def draw(devices):
     for rowset in core:
         rowset.wire(channel_core)
 
-    # capacitors to the right of the devices
-    x = max(ring_right, max(rowset.end for rowset in upper)) + 3.0
+    # ramp capacitor over the right end of the stack, landing on the stack channel
     ramp = devices[(stack, "xcm")]
-    top_plate, bottom_plate = lay.mim(x, y + 2.0, ramp["w"], ramp["l"])
-    tie(lay, top_plate, channel_core, ramp["nodes"][0], 1.0)
-    tie(lay, bottom_plate, channel_core, ramp["nodes"][1], 1.0)
+    top_net, bottom_net = ramp["nodes"]
+    right = max(max(rowset.column_x.values()) for rowset in lower + upper)
+    x0 = right + 0.5 - ramp["w"]
+    y0 = channel_stack.y[bottom_net] - (ramp["l"] - (channel_stack.top - channel_stack.y[bottom_net])) / 2
+    top_x, bottom_x = lay.mim(x0, y0, ramp["w"], ramp["l"], channel_stack.y[top_net], channel_stack.y[bottom_net])
+    channel_stack.reach(top_net, top_x)
+    channel_stack.reach(bottom_net, bottom_x)
+
+    # bias capacitor beside the guard ring, landing on the core channel
     bias = devices[(bstage, "xcb")]
-    x += ramp["w"] + 5.0
-    top_plate, bottom_plate = lay.mim(x, y + 2.0, bias["w"], bias["l"])
-    tie(lay, top_plate, channel_core, bias["nodes"][0], 1.0)
-    tie(lay, bottom_plate, channel_core, bias["nodes"][1], 1.0)
+    top_net, bottom_net = bias["nodes"]
+    low, high = sorted((channel_core.y[top_net], channel_core.y[bottom_net]))
+    x0 = max(ring_right, max(max(rowset.column_x.values()) for rowset in core)) + 1.0
+    y0 = (low + high) / 2 - bias["l"] / 2
+    assert high - low < bias["l"] - 1.0
+    top_x, bottom_x = lay.mim(x0, y0, bias["w"], bias["l"], channel_core.y[top_net], channel_core.y[bottom_net])
+    channel_core.reach(top_net, top_x)
+    channel_core.reach(bottom_net, bottom_x)
 
     return lay, (channel_stack, channel_core), lower + upper + core
 
