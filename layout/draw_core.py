@@ -51,9 +51,14 @@ def snap(value):
 
 # NETLIST SIZES
 
+class Devices(dict):
+    def __missing__(self, key):
+        raise SystemExit(f"draw_core: no instance {key[1]} in subcircuit {key[0]} of the netlists read")
+
+
 def read_cells(folder):
     """Instances of every subcircuit in the folder, by (subcircuit, instance)."""
-    devices = {}
+    devices = Devices()
     for path in sorted(Path(folder).glob("*.spice")):
         subcircuit = None
         lines = []
@@ -86,7 +91,6 @@ def read_cells(folder):
 class Layout:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.tracks = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
@@ -248,11 +252,6 @@ class Layout:
 
     # WIRING
 
-    def bus(self, net, y, xs, label=False):
-        self.hline(MET2, min(xs), max(xs), y)
-        if label:
-            self.label(net, min(xs), y)
-
     def ring(self, x0, y0, x1, y1):
         """P-substrate guard ring of ptap under li1, tied at its corners."""
         width = TAP_WIDTH
@@ -338,11 +337,14 @@ def fingers(source, drain, gate, count, dummy_left, dummy_right, width, length):
 # ROW SETS
 
 def device(devices, cell, name, count=None, dummies=(True, True)):
-    """Segment of one kit device's fingers, with nets and sizes from the netlist."""
+    """Segment of one kit device's fingers, with nets and sizes from the netlist.
+
+    Every mult copy and every nf finger is drawn as its own gate of width w / nf.
+    """
     entry = devices[(cell, name)]
     drain, gate, source, _body = entry["nodes"]
     count = count or entry["mult"] * entry["nf"]
-    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"], entry["l"])
+    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"] / entry["nf"], entry["l"])
 
 
 def body_of(devices, cell, name):
@@ -495,16 +497,16 @@ def draw(devices):
     bstage = "n_detector"
     mirror = devices[(bstage, "xmpr")]
     for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmpo6", "xmph"):
-        assert (devices[(bstage, name)]["w"], devices[(bstage, name)]["l"]) == (mirror["w"], mirror["l"]), name
-    width, length = mirror["w"], mirror["l"]
+        if (devices[(bstage, name)]["w"], devices[(bstage, name)]["l"]) != (mirror["w"], mirror["l"]):
+            raise SystemExit(f"draw_core: {name} is not sized as xmpr, so it cannot share the mirror rows")
 
-    def run(strips, gates, entry=None):
-        entry = entry or {"w": width, "l": length}
+    def run(strips, gates, entry=mirror):
+        if entry["mult"] * entry["nf"] != 1:
+            raise SystemExit("draw_core: a hand-placed finger row needs devices of one finger each")
         return {"strips": strips, "gates": gates, "w": entry["w"], "l": entry["l"]}
 
     def single(cell, name):
-        drain, gate, source, _body = devices[(cell, name)]["nodes"]
-        return run([source, drain], [gate], devices[(cell, name)])
+        return device(devices, cell, name, dummies=(False, False))
 
     mirror_rows = [
         [single("restoring_detector", "xmp6"), single(bstage, "xmpi")],
@@ -542,7 +544,8 @@ def draw(devices):
 
     # matched detector stack with MH, then the holder and finisher
     mn2, mn3 = devices[(bstage, "xmn2")], devices[(bstage, "xmn3")]
-    assert (mn2["w"], mn2["l"]) == (mn3["w"], mn3["l"])
+    if (mn2["w"], mn2["l"]) != (mn3["w"], mn3["l"]):
+        raise SystemExit("draw_core: xmn2 and xmn3 must match to share their diffusion")
     matched_rows = [
         [single(bstage, "xmni"), single(bstage, "xmpd"), single("restoring_detector", "xmnf")],
         [run(["vss", "vss", "x", "vb", "vb"], ["vss", "x", "va", "vb"], mn2), "tap",
@@ -577,7 +580,8 @@ def draw(devices):
     low, high = sorted((channel_core.y[top_net], channel_core.y[bottom_net]))
     x0 = max(ring_right, max(max(rowset.column_x.values()) for rowset in core)) + 1.0
     y0 = (low + high) / 2 - bias["l"] / 2
-    assert high - low < bias["l"] - 1.0
+    if high - low > bias["l"] - 1.0:
+        raise SystemExit("draw_core: the bias capacitor is too short to reach both of its buses")
     top_x, bottom_x = lay.mim(x0, y0, bias["w"], bias["l"], channel_core.y[top_net], channel_core.y[bottom_net])
     channel_core.reach(top_net, top_x)
     channel_core.reach(bottom_net, bottom_x)
