@@ -139,7 +139,7 @@ class Layout:
         """One row of gate fingers on shared diffusion.
 
         Each segment is a diffusion with its strip nets and the nets of the gates between them,
-        or "tap" for an n-tap between diffusions. Strip nets and the body get met2 tracks above
+        or "tap" for a body tap between diffusions. Strip nets and the body get met2 tracks above
         the row and gate nets get tracks below.
         """
         devices = [segment for segment in segments if segment != "tap"]
@@ -240,7 +240,6 @@ class Layout:
             reach[("above", body)] = min(reach.get(("above", body), tap_x), tap_x)
         for run in gate_runs:
             reach[("below", run["net"])] = min(reach.get(("below", run["net"]), run["centres"][0]), run["centres"][0])
-        left = x0 - 0.2
         tracks = [(net, y) for net, y in track_y.items()] + [(net, y) for net, y in gate_y.items()]
         for side, mapping in (("above", track_y), ("below", gate_y)):
             for net, y in mapping.items():
@@ -248,12 +247,12 @@ class Layout:
 
         top = max(track_y.values()) + TRACK / 2
         extent = (x0 - (WELL_MARGIN if pmos else 0.2), y0, x_end + (WELL_MARGIN if pmos else 0.2), top)
-        return {"tracks": tracks, "extent": extent, "well": well, "left": left, "right": x_end + 0.2}
+        return {"tracks": tracks, "extent": extent, "well": well, "right": x_end + 0.2}
 
     # WIRING
 
     def ring(self, x0, y0, x1, y1):
-        """P-substrate guard ring of ptap under li1, tied at its corners."""
+        """P-substrate guard ring of ptap under li1."""
         width = TAP_WIDTH
         for box in ((x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1),
                     (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)):
@@ -440,7 +439,6 @@ def riser(lay, x, channels, net):
 
 STACK_NETS = ["vrail", "g1", "g2a", "g2", "g4a", "g4b", "g4c", "g4", "nf", "va", "vss", "trim0", "trim1", "trim2"]
 CORE_NETS = ["vrail", "va", "vss", "vb", "vc", "mg", "n1", "nb", "nd", "x", "h", "hr", "hi"]
-PORTS = ["vrail", "trim2", "trim1", "trim0", "vc", "vss"]
 UNIT_SPACE = WELL_SPACE + 0.3
 
 
@@ -450,8 +448,9 @@ def draw(devices):
 
     def unit(x, y, name, rows=2, downward=True):
         entry = devices[(stack, name)]
-        per_row = entry["mult"] // rows
-        counts = [per_row] * (rows - 1) + [entry["mult"] - per_row * (rows - 1)]
+        total = entry["mult"] * entry["nf"]
+        per_row = total // rows
+        counts = [per_row] * (rows - 1) + [total - per_row * (rows - 1)]
         segments = [[device(devices, stack, name, count)] for count in counts]
         return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body_of(devices, stack, name),
                       downward=downward)
@@ -528,13 +527,14 @@ def draw(devices):
 
     # leaker with its cascode and bias leg, lvt
     leaker = devices[(bstage, "xmn1")]
-    half = leaker["mult"] // 2
+    leaker_fingers = leaker["mult"] * leaker["nf"]
+    half = leaker_fingers // 2
     quarter = half // 2
     leaker_rows = [
         [single(bstage, name) for name in ("xmnc", "xmnb", "xmd1", "xmd2", "xmnh")],
         [device(devices, bstage, "xmn1", quarter), "tap", device(devices, bstage, "xmn1", half - quarter)],
         [device(devices, bstage, "xmn1", quarter), "tap",
-         device(devices, bstage, "xmn1", leaker["mult"] - half - quarter)],
+         device(devices, bstage, "xmn1", leaker_fingers - half - quarter)],
     ]
     ring_left = x
     x += 1.0
