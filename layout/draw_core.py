@@ -416,6 +416,8 @@ class Channel:
         self.top = y0 + TRACK_PITCH * len(nets)
 
     def reach(self, net, x):
+        if net not in self.y:
+            raise SystemExit(f"draw_core: net {net} has no bus in its channel")
         self.xs[net].append(x)
         return self.y[net]
 
