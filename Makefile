@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks tables layout clean
+.PHONY: all check test ramp blocks crossings tables layout clean
 
 all: test
 
@@ -14,17 +14,25 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # main job: the typical ramp, printing its trigger
+# A missed row still exits 0 here, because make check judges the rows; a run that printed no trigger fails.
 ramp:
-	signoff sim $(CONFIG) ramp --corner tt --samples 0
+	mkdir -p build
+	signoff sim $(CONFIG) ramp --corner tt --samples 0 > build/ramp.out 2>&1; cat build/ramp.out
+	grep -E '^ramp tt: trigger_v=[0-9.]+' build/ramp.out | sed -E 's/^ramp tt: (trigger_v=[0-9.]+).*/\1/'
 
 # block benches at tt and 27 C, by hand, each in a run folder of its own
-BLOCKS := stack_detector n_detector restoring_detector
+BLOCKS := stack_detector n_detector n_detector_release restoring_detector output_buffer
 blocks:
 	mkdir -p build/blocks
 	for block in $(BLOCKS); do \
 		$(PYTHON) scripts/block_sim.py benches/blocks/$$block.sp --dir build/blocks/$$block > build/blocks/$$block.out || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.out; \
 	done
+
+# crossings outside CI, recorded in doc/crossings.rst with their failures
+JOBS ?= 2
+crossings:
+	$(PYTHON) scripts/crossings.py -j $(JOBS)
 
 # subthreshold tables of the kit devices (generated, committed under doc/tables)
 tables:
