@@ -49,15 +49,4 @@ xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xmhold vc hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt, since a standard device at a 0.3 V hold lost to MP6 at ss 0 C
 xmkick vrail hold bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmpre g hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-
-* WELL AND WIRE LOADS
-* mirror n-well, about 16 x 20 um on vrail: 0.09 fF/um2 and 0.58 fF/um
-cw_nwell vrail vss 70f
-cw_vb vb vrail 2f
-cw_g g vrail 3f
-cw_d1 d1 vss 4f
-cw_bias bias vss 2f
-cw_x x vss 2f
-cw_h h vss 1f
-cw_ready ready vss 1f
 .ends n_detector

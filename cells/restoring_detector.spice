@@ -7,9 +7,4 @@ xmp5 vss vc vc vc sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 
 * FINISHER
 * long L for gate area, because a minimum device set most of the threshold mismatch of B and C
 xmnf vc vb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* WELL AND WIRE LOADS
-* MP5 n-well on vc, about 2.5 x 3 um: 0.09 fF/um2 and 0.58 fF/um
-cw_nwell vc vss 7f
-cw_vc vc vss 3f
 .ends restoring_detector

@@ -45,22 +45,4 @@ xcap_hold held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsense pull vrail held held sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; standard Vt, off at rest
 xreset pull vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xpull va pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-
-* WELL AND WIRE LOADS
-* Each n-well hangs from its device's source. Unit about 9.7 x 9.7 um is 31 fF, switch
-* 2.2 x 7.0 um is 12 fF, fixed segment 8.6 x 8.6 um is 26 fF, MP2 1.7 x 2.0 um is 5 fF and
-* MP1 8.3 x 13.4 um is 35 fF, with 2 fF of wire a node and 5 fF on va. The MIM's metal 3
-* plate, about 12 fF to substrate, is on vrail. xsense's n-well, about 2.5 x 5 um, is 10 fF on held.
-cw_vrail vrail vss 57f
-cw_g1 g1 vss 45f
-cw_g2a g2a vss 33f
-cw_g2 g2 vss 45f
-cw_g4a g4a vss 33f
-cw_g4b g4b vss 33f
-cw_g4c g4c vss 33f
-cw_g4 g4 vss 28f
-cw_nf nf vss 7f
-cw_va va vss 40f
-cw_held held vss 12f
-cw_pull pull vss 2f
 .ends stack_detector

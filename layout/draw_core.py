@@ -335,19 +335,29 @@ def fingers(source, drain, gate, count, dummy_left, dummy_right, width, length):
 
 # ROW SETS
 
-def device(devices, cell, name, count=None, dummies=(True, True)):
+def device(devices, cell, name, count=None, dummies=(True, True), parts=1):
     """Segment of one kit device's fingers, with nets and sizes from the netlist.
 
-    Every mult copy and every nf finger is drawn as its own gate of width w / nf.
+    Every mult copy and every nf finger is drawn as its own gate of width w / nf, or as parts
+    gates of a part of that width each, which LVS merges back in parallel.
     """
     entry = devices[(cell, name)]
     drain, gate, source, _body = entry["nodes"]
-    count = count or entry["mult"] * entry["nf"]
-    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"] / entry["nf"], entry["l"])
+    count = (count or entry["mult"] * entry["nf"]) * parts
+    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"] / entry["nf"] / parts, entry["l"])
 
 
 def body_of(devices, cell, name):
     return devices[(cell, name)]["nodes"][3]
+
+
+def split(total, rows):
+    per_row = -(-total // rows)
+    counts = []
+    while total > 0:
+        counts.append(min(per_row, total))
+        total -= counts[-1]
+    return counts
 
 
 class RowSet:
@@ -358,7 +368,10 @@ class RowSet:
         self.rows = []
         y = y0
         for segments in rows:
-            row = lay.row(x0, y, segments, pmos, lvt, body)
+            row_lvt = lvt
+            if isinstance(segments, tuple):
+                segments, row_lvt = segments
+            row = lay.row(x0, y, segments, pmos, row_lvt, body)
             self.rows.append(row)
             y = row["extent"][3] + gap
         if pmos and len(self.rows) > 1:
@@ -406,6 +419,12 @@ class RowSet:
             self.lay.via1(x, bus_y)
 
 
+def measure(build):
+    """Width of a row set drawn into a scratch cell, for placing it by its right end."""
+    rowset = build(Layout("scratch"), 0.0)
+    return rowset.end
+
+
 class Channel:
     """Horizontal met2 buses, one track a net."""
 
@@ -421,12 +440,12 @@ class Channel:
         self.xs[net].append(x)
         return self.y[net]
 
-    def draw(self, ports=()):
+    def draw(self, labels=()):
         for net, xs in self.xs.items():
             if not xs:
                 continue
             self.lay.hline(MET2, min(xs), max(xs), self.y[net])
-            if net in ports:
+            if net in labels:
                 self.lay.label(net, min(xs), self.y[net])
 
 
@@ -437,158 +456,194 @@ def riser(lay, x, channels, net):
         lay.via1(x, y)
 
 
+def place_clear(channel, below, above, candidates):
+    """First x at which no column coming down meets a column coming up on another net."""
+    for x0 in candidates:
+        x0 = snap(x0)
+        if all(abs(xa - xb) > TRACK + 0.15 or (net_a == net_b and abs(xa - xb) < 0.01)
+               or channel.y[net_b] + TRACK + 0.15 < channel.y[net_a]
+               for xa, net_a in above(x0) for xb, net_b in below):
+            return x0
+    raise SystemExit("draw_core: no place for a band clear of the columns below it")
+
+
 # FLOORPLAN
 
-STACK_NETS = ["vrail", "g1", "g2a", "g2", "g4a", "g4b", "g4c", "g4", "nf", "va", "vss", "trim0", "trim1", "trim2"]
-CORE_NETS = ["vrail", "va", "vss", "vb", "vc", "mg", "n1", "nb", "nd", "x", "h", "hr", "hi"]
+# Nets that a MIM lands on sit next to each other, so one plate spans both buses.
+STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "vss", "held",
+              "pull", "nf", "g4", "g4c"]
+CORE_NETS = ["va", "pull", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail", "vb"]
 UNIT_SPACE = WELL_SPACE + 0.3
+STACK = "stack_detector"
+LEAKER = "n_detector"
+RESTORING = "restoring_detector"
 
 
 def draw(devices):
     lay = Layout("detector_core")
-    stack = "stack_detector"
 
-    def unit(x, y, name, rows=2, downward=True):
-        entry = devices[(stack, name)]
-        total = entry["mult"] * entry["nf"]
-        per_row = total // rows
-        counts = [per_row] * (rows - 1) + [total - per_row * (rows - 1)]
-        segments = [[device(devices, stack, name, count)] for count in counts]
-        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body_of(devices, stack, name),
-                      downward=downward)
+    def unit(x, y, name, rows, switch=None, downward=True):
+        body = body_of(devices, STACK, name)
+        segments = [[device(devices, STACK, name, count)] for count in split(devices[(STACK, name)]["mult"], rows)]
+        if switch:
+            if body_of(devices, STACK, switch) != body:
+                raise SystemExit(f"draw_core: {switch} does not share the well of {name}")
+            segments.append([device(devices, STACK, switch, dummies=(False, False), parts=2)])
+        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body, downward=downward)
 
-    def switch(x, y, name, downward=True):
-        return RowSet(lay, x, y, [[device(devices, stack, name)]], pmos=True, lvt=True,
-                      body=body_of(devices, stack, name), downward=downward)
+    def single(cell, name, parts=1):
+        return device(devices, cell, name, dummies=(False, False), parts=parts)
 
-    # band 1: first units and the trim switches, wired up
+    def small(x, y, cell, name, lvt=True, parts=1, downward=True):
+        return RowSet(lay, x, y, [[single(cell, name, parts)]], pmos=True, lvt=lvt,
+                      body=body_of(devices, cell, name), downward=downward)
+
+    # STACK, LOWER BAND
+    # Each switch sits in the well of the first unit of the group it bypasses.
     lower = []
-    x = 0.0
-    for name in ("xu1a", "xs1", "xu2a", "xs2", "xu2b", "xu4a", "xs4"):
-        rowset = unit(x, 0.0, name, downward=False) if name.startswith("xu") else switch(x, 0.0, name, downward=False)
+    x = 3.0
+    for name, switch in (("xu1a", "xs1"), ("xu2a", "xs2"), ("xu2b", None), ("xu4a", "xs4"), ("xu4b", None)):
+        rowset = unit(x, 0.0, name, 3, switch, downward=False)
         lower.append(rowset)
         x = rowset.end + UNIT_SPACE
     channel_stack = Channel(lay, max(rowset.top for rowset in lower) + 1.0, STACK_NETS)
 
-    # band 2: the rest of the stack, wired down
-    upper = []
-    x = 3.0
-    y = channel_stack.top + 1.0
-    for name in ("xu4b", "xu4c", "xu4d", "xf1", "xmp2", "xmp1"):
-        if name == "xf1":
-            rowset = unit(x, y, name, rows=1)
-        elif name == "xmp2":
-            rowset = switch(x, y, name)
-        else:
-            rowset = unit(x, y, name)
-        upper.append(rowset)
-        x = rowset.end + UNIT_SPACE
+    # STACK, UPPER BAND
+    def upper_band(target, x0):
+        nonlocal lay
+        saved, lay = lay, target
+        rowsets = []
+        x = x0
+        y = channel_stack.top + 1.0
+        for name, lvt, parts in (("xhold", True, 2), ("xsense", False, 2), ("xmp2", True, 1)):
+            rowsets.append(small(x, y, STACK, name, lvt, parts))
+            x = rowsets[-1].end + UNIT_SPACE
+        for name, rows in (("xmp1", 3), ("xf1", 2), ("xu4d", 3), ("xu4c", 3)):
+            rowsets.append(unit(x, y, name, rows))
+            x = rowsets[-1].end + UNIT_SPACE
+        lay = saved
+        return rowsets
+
+    below = [(x, net) for rowset in lower for net, x in rowset.column_x.items()]
+    upper_x = place_clear(channel_stack, below, lambda x0: [(x, net) for rowset in upper_band(Layout("scratch"), x0)
+                                             for net, x in rowset.column_x.items()],
+                          [3.0 + GRID * step for step in range(400)])
+    upper = upper_band(lay, upper_x)
     for rowset in lower + upper:
         rowset.wire(channel_stack)
+    stack_right = max(rowset.end for rowset in lower + upper)
 
-    # stage B and C above their own channel
-    top = max(rowset.top for rowset in upper)
-    channel_core = Channel(lay, top + 1.0, CORE_NETS)
-    for index, net in enumerate(("vrail", "vss", "va")):
-        riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, channel_core), net)
-    y = channel_core.top + 1.0
-    core = []
-
-    # mirror, replica and the small vrail devices share one well
-    bstage = "n_detector"
-    mirror = devices[(bstage, "xmpr")]
-    for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmpo6", "xmph"):
-        if (devices[(bstage, name)]["w"], devices[(bstage, name)]["l"]) != (mirror["w"], mirror["l"]):
-            raise SystemExit(f"draw_core: {name} is not sized as xmpr, so it cannot share the mirror rows")
-
-    def run(strips, gates, entry=mirror):
-        if entry["mult"] * entry["nf"] != 1:
-            raise SystemExit("draw_core: a hand-placed finger row needs devices of one finger each")
-        return {"strips": strips, "gates": gates, "w": entry["w"], "l": entry["l"]}
-
-    def single(cell, name):
-        return device(devices, cell, name, dummies=(False, False))
-
-    mirror_rows = [
-        [single("restoring_detector", "xmp6"), single(bstage, "xmpi")],
-        [run(["vrail", "vrail", "vb", "vrail"], ["vrail", "mg", "mg"]), "tap",
-         run(["vrail", "vb", "vrail"], ["mg", "mg"]), "tap",
-         run(["vrail", "mg", "mg"], ["mg", "mg"])],
-        [run(["vrail", "vrail", "vb", "vrail"], ["vrail", "mg", "mg"]), "tap",
-         run(["vrail", "hr", "hr"], ["mg", "hr"])],
-    ]
-    x = 3.0
-    mirror_set = RowSet(lay, x, y, mirror_rows, pmos=True, lvt=True, body="vrail")
-    core.append(mirror_set)
-    x = mirror_set.end + UNIT_SPACE
-
-    follower = RowSet(lay, x, y, [[single("restoring_detector", "xmp5")]], pmos=True, lvt=True,
-                      body=body_of(devices, "restoring_detector", "xmp5"))
-    core.append(follower)
-    x = follower.end + UNIT_SPACE + 1.0
-
-    # leaker with its cascode and bias leg, lvt
-    leaker = devices[(bstage, "xmn1")]
-    leaker_fingers = leaker["mult"] * leaker["nf"]
-    half = leaker_fingers // 2
-    quarter = half // 2
-    leaker_rows = [
-        [single(bstage, name) for name in ("xmnc", "xmnb", "xmd1", "xmd2", "xmnh")],
-        [device(devices, bstage, "xmn1", quarter), "tap", device(devices, bstage, "xmn1", half - quarter)],
-        [device(devices, bstage, "xmn1", quarter), "tap",
-         device(devices, bstage, "xmn1", leaker_fingers - half - quarter)],
-    ]
-    ring_left = x
-    x += 1.0
-    leaker_set = RowSet(lay, x, y + 1.0, leaker_rows, pmos=False, lvt=True, body="vss")
-    core.append(leaker_set)
+    # CORE, LOWER BAND: NMOS IN ONE GUARD RING
+    ring_bottom = max(rowset.top for rowset in upper) + 1.5
+    y = ring_bottom + 1.0
+    ring_left = 3.0
+    x = ring_left + 1.0
+    mn1 = devices[(LEAKER, "xmn1")]
+    # a tap in the middle of each row keeps every finger within 15 um of one
+    leaker_rows = []
+    for count in split(mn1["mult"], 3):
+        leaker_rows.append([device(devices, LEAKER, "xmn1", count // 2), "tap",
+                            device(devices, LEAKER, "xmn1", count - count // 2), "tap"])
+    leaker_rows[0] += [single(LEAKER, "xmnc", parts=2)]
+    leaker_rows[1] += [single(LEAKER, "xmnb")]
+    leaker_rows[2] += [single(LEAKER, "xmnrep")]
+    leaker_set = RowSet(lay, x, y, leaker_rows, pmos=False, lvt=True, body="vss", downward=False)
     x = leaker_set.end + 1.0
 
-    # matched detector stack with MH, then the holder and finisher
-    mn2, mn3 = devices[(bstage, "xmn2")], devices[(bstage, "xmn3")]
-    if (mn2["w"], mn2["l"]) != (mn3["w"], mn3["l"]):
-        raise SystemExit("draw_core: xmn2 and xmn3 must match to share their diffusion")
+    # MN2 and MH share their source x with a dummy at each end; MN2's drain vb is the row's right end.
+    mn2, mh = devices[(LEAKER, "xmn2")], devices[(LEAKER, "xmh")]
+    if (mn2["w"], mn2["l"]) != (mh["w"], mh["l"]):
+        raise SystemExit("draw_core: xmn2 and xmh must match to share their diffusion")
+    pair = {"strips": ["x", "x", "h", "x", "vb", "x", "x"], "gates": ["x", "va", "va", "va", "va", "x"],
+            "w": mn2["w"] / 2, "l": mn2["l"]}
     matched_rows = [
-        [single(bstage, "xmni"), single(bstage, "xmpd"), single("restoring_detector", "xmnf")],
-        [run(["vss", "vss", "x", "vb", "vb"], ["vss", "x", "va", "vb"], mn2), "tap",
-         run(["x", "x", "h", "h"], ["x", "va", "h"], devices[(bstage, "xmh")]),
-         single(bstage, "xsh")],
+        ([single(LEAKER, name) for name in ("xmd1", "xmd2", "xmhold", "xmkick", "xmpre")]
+         + [single(STACK, "xreset")] + ["tap"], True),
+        ([single(LEAKER, "xmndown"), single(STACK, "xpull"), "tap"], False),
+        ([device(devices, LEAKER, "xmn3", parts=6), "tap"], True),
+        ([single(LEAKER, "xsh"), "tap", pair, "tap", single(RESTORING, "xmnf")], False),
     ]
-    matched_set = RowSet(lay, x, y + 1.0, matched_rows, pmos=False, lvt=False, body="vss")
-    core.append(matched_set)
+    matched_set = RowSet(lay, x, y, matched_rows, pmos=False, lvt=True, body="vss", downward=False)
     ring_right = matched_set.end + 0.5
     ring_top = max(leaker_set.top, matched_set.top) + 1.0
-    lay.ring(ring_left, y, ring_right, ring_top)
-    tie_x, tie_y = lay.ring_tie(ring_left + TAP_WIDTH / 2, y + 0.6, 0, -0.6)
-    lay.vline(MET1, tie_x, tie_y, channel_core.reach("vss", tie_x))
-    lay.via1(tie_x, channel_core.y["vss"])
+    lay.ring(ring_left, ring_bottom, ring_right, ring_top)
+    core_channel = Channel(lay, ring_top + 1.0, CORE_NETS)
+    tie_x, tie_y = lay.ring_tie(ring_right - TAP_WIDTH / 2, ring_top - 0.6, 0, 0.6)
+    lay.vline(MET1, tie_x, tie_y, core_channel.reach("vss", tie_x))
+    lay.via1(tie_x, core_channel.y["vss"])
 
-    for rowset in core:
-        rowset.wire(channel_core)
+    # CORE, UPPER BAND: MIRROR, MP6 AND MPUP IN ONE WELL, MP5 IN ITS OWN
+    # The mirror's fingers are one gate each: MPo has five with drain vb, MPr and the replica one each.
+    mirror = devices[(LEAKER, "xmpr")]
+    for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmprep"):
+        if (devices[(LEAKER, name)]["w"], devices[(LEAKER, name)]["l"]) != (mirror["w"], mirror["l"]):
+            raise SystemExit(f"draw_core: {name} is not sized as xmpr, so it cannot share the mirror rows")
 
-    # ramp capacitor over the right end of the stack, landing on the stack channel
-    ramp = devices[(stack, "xcm")]
+    def run(strips, gates):
+        return {"strips": strips, "gates": gates, "w": mirror["w"], "l": mirror["l"]}
+
+    mirror_rows = [
+        [single(LEAKER, "xmpup"), single(RESTORING, "xmp6")],
+        [run(["vrail", "vb", "vrail", "vb"], ["g", "g", "g"])],
+        [run(["vrail", "vb", "vrail", "vrail"], ["g", "g", "vrail"])],
+        [run(["ready", "vrail", "g", "g"], ["g", "g", "g"])],
+    ]
+
+    def mirror_set(lay_target, x0):
+        return RowSet(lay_target, x0, core_channel.top + 1.0, mirror_rows, pmos=True, lvt=True, body="vrail")
+
+    def follower_set(lay_target, x0):
+        return RowSet(lay_target, x0, core_channel.top + 1.0, [[single(RESTORING, "xmp5")]], pmos=True,
+                      lvt=True, body="vc")
+
+    # Columns of the two bands cross the channel, so a column above may not share x with
+    # a column below of another net. The mirror's vb column is first tried over MN2's.
+    below = [(x, net) for rowset in (leaker_set, matched_set) for net, x in rowset.column_x.items()]
+    below.append((tie_x, "vss"))
+    mirror_width = measure(mirror_set)
+    follower_width = measure(follower_set)
+
+    def above(x0):
+        columns = [(x0 + x, net) for net, x in mirror_set(Layout("scratch"), 0.0).column_x.items()]
+        start = x0 - UNIT_SPACE - follower_width
+        return columns + [(start + x, net) for net, x in follower_set(Layout("scratch"), 0.0).column_x.items()]
+
+    aligned = matched_set.column_x["vb"] - mirror_set(Layout("scratch"), 0.0).column_x["vb"]
+    mirror_x = place_clear(core_channel, below, above, [aligned - GRID * step for step in range(400)])
+    follower = follower_set(lay, mirror_x - UNIT_SPACE - follower_width)
+    mirror_rowset = mirror_set(lay, mirror_x)
+    for rowset in (leaker_set, matched_set, mirror_rowset, follower):
+        rowset.wire(core_channel)
+    for index, net in enumerate(("vrail", "vss", "va", "pull")):
+        riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, core_channel), net)
+
+    # CAPACITORS
+    # The ramp and hold capacitors sit over the stack and land on its channel. The core's two
+    # sit over the leaker, clear of vb and vc at the right.
+    ramp = devices[(STACK, "xcm")]
     top_net, bottom_net = ramp["nodes"]
-    right = max(max(rowset.column_x.values()) for rowset in lower + upper)
-    x0 = right + 0.5 - ramp["w"]
-    y0 = channel_stack.y[bottom_net] - (ramp["l"] - (channel_stack.top - channel_stack.y[bottom_net])) / 2
+    x0 = 4.0
+    y0 = (channel_stack.y[top_net] + channel_stack.y[bottom_net]) / 2 - ramp["l"] / 2
     top_x, bottom_x = lay.mim(x0, y0, ramp["w"], ramp["l"], channel_stack.y[top_net], channel_stack.y[bottom_net])
     channel_stack.reach(top_net, top_x)
     channel_stack.reach(bottom_net, bottom_x)
+    x_next = top_x + 2.0
+    for cell, name, channel in ((STACK, "xcap_hold", channel_stack), (LEAKER, "xcbias", core_channel),
+                                (LEAKER, "xchold", core_channel)):
+        capacitor = devices[(cell, name)]
+        top_net, bottom_net = capacitor["nodes"]
+        low, high = sorted((channel.y[top_net], channel.y[bottom_net]))
+        if high - low > capacitor["l"] - 1.0:
+            raise SystemExit(f"draw_core: {name} is too short to reach both of its buses")
+        if name == "xcbias":
+            x_next = 5.0
+        y0 = (low + high) / 2 - capacitor["l"] / 2
+        top_x, bottom_x = lay.mim(x_next, y0, capacitor["w"], capacitor["l"], channel.y[top_net], channel.y[bottom_net])
+        channel.reach(top_net, top_x)
+        channel.reach(bottom_net, bottom_x)
+        x_next = top_x + 2.0
 
-    # bias capacitor beside the guard ring, landing on the core channel
-    bias = devices[(bstage, "xcb")]
-    top_net, bottom_net = bias["nodes"]
-    low, high = sorted((channel_core.y[top_net], channel_core.y[bottom_net]))
-    x0 = max(ring_right, max(max(rowset.column_x.values()) for rowset in core)) + 1.0
-    y0 = (low + high) / 2 - bias["l"] / 2
-    if high - low > bias["l"] - 1.0:
-        raise SystemExit("draw_core: the bias capacitor is too short to reach both of its buses")
-    top_x, bottom_x = lay.mim(x0, y0, bias["w"], bias["l"], channel_core.y[top_net], channel_core.y[bottom_net])
-    channel_core.reach(top_net, top_x)
-    channel_core.reach(bottom_net, bottom_x)
-
-    return lay, (channel_stack, channel_core), lower + upper + core
+    return lay, (channel_stack, core_channel), lower + upper + [leaker_set, matched_set, mirror_rowset, follower]
 
 
 def main():
@@ -599,8 +654,8 @@ def main():
 
     devices = read_cells(args.cells)
     lay, (channel_stack, channel_core), _rowsets = draw(devices)
-    channel_stack.draw(("vrail", "vss", "trim0", "trim1", "trim2"))
-    channel_core.draw(("vc",))
+    channel_stack.draw(("vrail", "vss", "trim0", "trim1", "trim2", "va"))
+    channel_core.draw(("vc", "vb"))
 
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library()
