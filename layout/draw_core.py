@@ -470,9 +470,10 @@ def place_clear(channel, below, above, candidates):
 # FLOORPLAN
 
 # Nets that a MIM lands on sit next to each other, so one plate spans both buses.
-STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "vss", "held",
+# pull floats between the falling-rail events, so its bus sits beside vss, away from va and held.
+STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "held", "vss",
               "pull", "nf", "g4", "g4c"]
-CORE_NETS = ["va", "pull", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail", "vb"]
+CORE_NETS = ["va", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail", "vb"]
 UNIT_SPACE = WELL_SPACE + 0.3
 STACK = "stack_detector"
 LEAKER = "n_detector"
@@ -518,6 +519,11 @@ def draw(devices):
         for name, lvt, parts in (("xhold", True, 2), ("xsense", False, 2), ("xmp2", True, 1)):
             rowsets.append(small(x, y, STACK, name, lvt, parts))
             x = rowsets[-1].end + UNIT_SPACE
+            if name == "xsense":
+                rowsets.append(RowSet(lay, x, y, [([single(STACK, "xreset"), "tap"], True),
+                                                  ([single(STACK, "xpull"), "tap"], False)],
+                                      pmos=False, lvt=True, body="vss"))
+                x = rowsets[-1].end + UNIT_SPACE
         for name, rows in (("xmp1", 3), ("xf1", 2), ("xu4d", 3), ("xu4c", 3)):
             rowsets.append(unit(x, y, name, rows))
             x = rowsets[-1].end + UNIT_SPACE
@@ -558,8 +564,8 @@ def draw(devices):
             "w": mn2["w"] / 2, "l": mn2["l"]}
     matched_rows = [
         ([single(LEAKER, name) for name in ("xmd1", "xmd2", "xmhold", "xmkick", "xmpre")]
-         + [single(STACK, "xreset")] + ["tap"], True),
-        ([single(LEAKER, "xmndown"), single(STACK, "xpull"), "tap"], False),
+         + ["tap"], True),
+        ([single(LEAKER, "xmndown"), "tap"], False),
         ([device(devices, LEAKER, "xmn3", parts=6), "tap"], True),
         ([single(LEAKER, "xsh"), "tap", pair, "tap", single(RESTORING, "xmnf")], False),
     ]
@@ -614,7 +620,7 @@ def draw(devices):
     mirror_rowset = mirror_set(lay, mirror_x)
     for rowset in (leaker_set, matched_set, mirror_rowset, follower):
         rowset.wire(core_channel)
-    for index, net in enumerate(("vrail", "vss", "va", "pull")):
+    for index, net in enumerate(("vrail", "vss", "va")):
         riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, core_channel), net)
 
     # CAPACITORS
