@@ -34,7 +34,7 @@ xmn3 x x vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 as=10.44 ad=10.44 ps=72.58
 * HYSTERESIS
 * MH equal to MN2 gives k = 2
 xmh h va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29
-xsh vb vc h vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xsh vb vc h vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; lvt, so MH joins while vc is still half way up
 
 * START-UP HOLDER
 * hold follows the rail on its MIM capacitor and keeps vc low. While it is high it also

@@ -30,10 +30,11 @@ xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=28 m=28 as=0.4205 ad=0.4505 ps=3.19 pd=3.418 ; 3.6 nA at 1.8 V, code 100
 
 * RAMP COMPENSATION
-* MIM over the stack, 1.6 pF. It cuts A's lag at ss and 0 C on 0.01 V/ms from about 8 mV to
-* 3.5 mV or less an edge and drags va down with a falling rail. On a 1 V/ms ramp at ss and 0 C it lifts va
-* with the rail before the stack conducts, so A trips early there.
-xcm va vrail sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
+* MIM over the stack, 2.0 pF, sized on the extracted core, whose va carries about 75 fF to vss.
+* It cuts the lag of the stack's well charge and drags va down with a falling rail. Where its
+* current reaches I_A (slow PMOS on a fast ramp) it lifts va with the rail before the stack
+* conducts, so A trips early there.
+xcm va vrail sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * FALLING RAIL PULL-DOWN
 * held keeps the rail's recent level on its MIM and follows a falling rail only through the
@@ -43,6 +44,6 @@ xcm va vrail sky130_fd_pr__cap_mim_m3_1 w=28.3 l=28.3
 xhold held held vrail vrail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
 xcap_hold held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xsense pull vrail held held sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; standard Vt, off at rest
-xreset pull vss vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xreset pull vss vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 as=3.77 ad=3.77 ps=26.58 pd=26.58 ; beats pull's coupling to the rail at ss 0 C
 xpull va pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 .ends stack_detector
