@@ -6,7 +6,7 @@ CONFIG := signoff/rail_monitor.toml
 all: test
 
 # README's test command: pytest, then signoff run whole on each configuration
-check:
+check: layout
 	mkdir -p build
 	scripts/check.sh
 
@@ -15,7 +15,7 @@ test:
 
 # main job: the typical ramp, printing its trigger
 # A missed row still exits 0 here, because make check judges the rows; a run that printed no trigger fails.
-ramp:
+ramp: layout
 	mkdir -p build
 	signoff sim $(CONFIG) ramp --corner tt --samples 0 > build/ramp.out 2>&1; cat build/ramp.out
 	grep -E '^ramp tt: trigger_v=[0-9.]+' build/ramp.out | sed -E 's/^ramp tt: (trigger_v=[0-9.]+).*/\1/'
@@ -31,8 +31,9 @@ blocks:
 
 # crossings outside CI, recorded in doc/crossings.rst with their failures
 JOBS ?= 2
-crossings:
-	$(PYTHON) scripts/crossings.py -j $(JOBS)
+crossings: layout
+	signoff extract signoff/detector_core.toml
+	$(PYTHON) scripts/crossings.py -j $(JOBS) --core build/extracted/detector_core.spice
 
 # subthreshold tables of the kit devices (generated, committed under doc/tables)
 tables:

@@ -2,15 +2,15 @@
 
 The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
 
-The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis.
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only and the ramp adds only a few millivolts to each edge. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
 
 ```
  vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
         │                  │                   │                   │
   ┌─────┴──────┐ va  ┌─────┴──────┐  vb  ┌─────┴──────┐  vc  ┌─────┴──────┐
   │ A  PMOS    ├────►│ B  NMOS    ├─────►│ C  PMOS 2T ├──┬──►│ output     ├──► rst_n
-  │ stack and  │     │ detector   │      │ + finisher │  │   │ buffer     │
-  │ trim units │     │ + MH       │◄─────┼────────────┼──┘   │ two inv    │
+  │ stack and  │     │ det, leak  │      │ + finisher │  │   │ buffer     │
+  │ trim units │     │ mirror, MH │◄─────┼────────────┼──┘   │ two inv    │
   └─────┬──────┘     └────────────┘  vc  └────────────┘      └────────────┘
    trim2..trim0                  (detector_core)               (output_buffer)
 ```
@@ -50,25 +50,26 @@ The table is spec/table.md of the run `signoff sim signoff/rail_monitor.toml ram
 
 ## Setting up
 
-The project needs ngspice 45, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages of requirements.txt, and `signoff`, the project's sign-off tool. Only a `signoff run` whose last line reads `SIGNOFF PASS` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in signoff/pending.
+The project needs ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages of requirements.txt (gdstk draws the layout), and `signoff`, the project's sign-off tool, which runs DRC, LVS, extraction and the benches. Only a `signoff run` whose last line reads `SIGNOFF PASS` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in signoff/pending.
 
-Run the main job, the typical ramp at code 100, which prints its trigger:
+Run the main job, the typical ramp at code 100 on the extracted core, which prints its trigger (it exits 0 when the simulation ran, whatever a row says):
 
     make ramp
 
-Pass the tests (pytest on the measurement code, then `signoff run` whole on each configuration in signoff/):
+Pass the tests (pytest on the measurement code, the layout drawn from source, then `signoff run` whole on each configuration in signoff/):
 
     make check
 
-`.ci/run` installs the packages and runs `make check`.
+`.ci/run` installs the packages and runs `make check`. `make crossings` runs the crossings outside CI and writes doc/crossings.rst, `make blocks` runs the block benches at tt, and `make tables` writes the device tables.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
-| benches/ | ngspice testbenches: ramp, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, and block benches in benches/blocks/ |
-| scripts/ | measurement code, the trim and temperature drivers, the device tables and a runner for block decks |
-| tests/ | pytest cases of the measurement code |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the open list |
-| doc/ | design review table, design notes, device tables |
+| layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
+| benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, and block benches in benches/blocks/ |
+| scripts/ | measurement code, the trim, temperature and crossing drivers, the device tables and a runner for block decks |
+| tests/ | pytest cases of the measurement code, and the planted layout fault in tests/faults/ |
+| signoff/ | the two sign-off configurations (rail_monitor of kind models, detector_core of kind analog), the copies of the locked limits, and the open list |
+| doc/ | design review table, design notes, crossings, device tables and the layout plot |
