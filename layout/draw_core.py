@@ -164,6 +164,7 @@ class Layout:
         strip_columns = []
         gate_runs = []
         diff_boxes = []
+        lvt_boxes = []
         previous = None
         for segment in segments:
             if segment == "tap":
@@ -186,6 +187,8 @@ class Layout:
                         gate_runs.append({"net": net_gate, "start": x, "end": x + length, "centres": [x + length / 2]})
                     x += length
             self.box(DIFF, start, diff_y0, x, diff_y0 + width)
+            if segment.get("lvt") and not lvt:
+                lvt_boxes.append((start, x))
             if diff_boxes and previous != "tap":
                 diff_boxes[-1] = (diff_boxes[-1][0], x)
             else:
@@ -200,6 +203,8 @@ class Layout:
             self.box(implant, start - 0.125, diff_y0 - 0.125, stop + 0.125, diff_y1 + 0.125)
         if lvt:
             self.box(LVTN, diff_boxes[0][0] - 0.18, diff_y0 - 0.18, diff_boxes[-1][1] + 0.18, diff_y1 + 0.18)
+        for start, stop in lvt_boxes:
+            self.box(LVTN, start - 0.18, diff_y0 - 0.18, stop + 0.18, diff_y1 + 0.18)
         well = None
         for tap_x in taps:
             self.box(TAP, tap_x - TAP_WIDTH / 2, diff_y0, tap_x + TAP_WIDTH / 2, diff_y1)
@@ -344,7 +349,9 @@ def device(devices, cell, name, count=None, dummies=(True, True), parts=1):
     entry = devices[(cell, name)]
     drain, gate, source, _body = entry["nodes"]
     count = (count or entry["mult"] * entry["nf"]) * parts
-    return fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"] / entry["nf"] / parts, entry["l"])
+    segment = fingers(source, drain, gate, count, dummies[0], dummies[1], entry["w"] / entry["nf"] / parts, entry["l"])
+    segment["lvt"] = entry["model"].endswith("_lvt")
+    return segment
 
 
 def body_of(devices, cell, name):
