@@ -135,7 +135,7 @@ class Layout:
 
     # ROWS
 
-    def row(self, x0, y0, segments, pmos, lvt, body=None):
+    def row(self, x0, y0, segments, pmos, lvt, body=None, stubs=()):
         """One row of gate fingers on shared diffusion.
 
         Each segment is a diffusion with its strip nets and the nets of the gates between them,
@@ -146,15 +146,18 @@ class Layout:
         strips = [net for segment in devices for net in segment["strips"]]
         gates = [net for segment in devices for net in segment["gates"]]
         tapped = pmos or "tap" in segments
-        above = list(dict.fromkeys(strips + ([body] if tapped and body not in strips else [])))
+        above = [net for net in dict.fromkeys(strips + ([body] if tapped and body not in strips else []))
+                 if net not in stubs]
         below = list(dict.fromkeys(gates))
+        above = track_order(above)
+        below = track_order(below)
         height = max(segment["w"] for segment in devices)
 
-        gate_bar_top = y0 + len(below) * TRACK_PITCH + 0.3
+        gate_bar_top = y0 + len(below) * TRACK_PITCH + 0.3 + (TRACK_PITCH if QUIET & set(below) else 0)
         diff_y0 = gate_bar_top + GATE_BAR_GAP + GATE_BAR
         diff_y1 = diff_y0 + height
-        track_y = {net: diff_y1 + 0.5 + TRACK_PITCH * index for index, net in enumerate(above)}
-        gate_y = {net: y0 + TRACK_PITCH * index + TRACK / 2 for index, net in enumerate(below)}
+        track_y = {net: diff_y1 + 0.5 + TRACK_PITCH * (index + (net in QUIET)) for index, net in enumerate(above)}
+        gate_y = {net: y0 + TRACK_PITCH * (index + (net in QUIET)) + TRACK / 2 for index, net in enumerate(below)}
 
         # n-taps at both ends of a PMOS row, so no p-diffusion is 15 um from one
         if pmos:
@@ -219,8 +222,14 @@ class Layout:
             self.box(NWELL, *well)
 
         # strips up to their tracks
+        stub_lines = []
         for xc, net, bottom, top in strip_columns:
             metal_bottom = self.licon_column(xc, bottom, top, 0.095)
+            if net in stubs:
+                # a stub net leaves the row straight down in met1, with no track beside other nets
+                self.box(MET1, xc - STRIP_METAL / 2, y0, xc + STRIP_METAL / 2, top - 0.035)
+                stub_lines.append((net, xc, top - 0.035))
+                continue
             self.box(MET1, xc - STRIP_METAL / 2, metal_bottom, xc + STRIP_METAL / 2, track_y[net] + 0.16)
             self.square(VIA1, xc, track_y[net], 0.15)
 
@@ -240,7 +249,8 @@ class Layout:
         # tracks from their first via to the row's right end, to keep coupling down
         reach = {}
         for xc, net, _bottom, _top in strip_columns:
-            reach.setdefault(("above", net), xc)
+            if net not in stubs:
+                reach.setdefault(("above", net), xc)
         for tap_x in taps:
             reach[("above", body)] = min(reach.get(("above", body), tap_x), tap_x)
         for run in gate_runs:
@@ -252,7 +262,9 @@ class Layout:
 
         top = max(track_y.values()) + TRACK / 2
         extent = (x0 - (WELL_MARGIN if pmos else 0.2), y0, x_end + (WELL_MARGIN if pmos else 0.2), top)
-        return {"tracks": tracks, "extent": extent, "well": well, "right": x_end + 0.2}
+        gate_start = {net: reach[("below", net)] for net in gate_y}
+        return {"tracks": tracks, "extent": extent, "well": well, "right": x_end + 0.2,
+                "gate_y": gate_y, "gate_start": gate_start, "stubs": stub_lines}
 
     # WIRING
 
@@ -310,6 +322,11 @@ class Layout:
         self.box(MET3, top_x - 0.3, top_y - 0.3, top_x + 0.3, top_y + 0.3)
         self.via2(top_x, top_y)
         return top_x, bottom_x
+
+
+def track_order(nets):
+    """Quiet nets take the last track, a spare pitch away from the others."""
+    return [net for net in nets if net not in QUIET] + [net for net in nets if net in QUIET]
 
 
 def frange(start, stop, step):
@@ -370,7 +387,7 @@ def split(total, rows):
 class RowSet:
     """Rows stacked bottom up and wired at their right end by one met1 column a net."""
 
-    def __init__(self, lay, x0, y0, rows, pmos, lvt, body=None, gap=0.8, downward=True):
+    def __init__(self, lay, x0, y0, rows, pmos, lvt, body=None, gap=0.8, downward=True, stubs=(), one_well=True):
         self.lay = lay
         self.rows = []
         y = y0
@@ -378,10 +395,10 @@ class RowSet:
             row_lvt = lvt
             if isinstance(segments, tuple):
                 segments, row_lvt = segments
-            row = lay.row(x0, y, segments, pmos, row_lvt, body)
+            row = lay.row(x0, y, segments, pmos, row_lvt, body, stubs)
             self.rows.append(row)
             y = row["extent"][3] + gap
-        if pmos and len(self.rows) > 1:
+        if pmos and len(self.rows) > 1 and one_well:
             wells = [row["well"] for row in self.rows]
             lay.box(NWELL, wells[0][0], wells[0][1], max(w[2] for w in wells), wells[-1][3])
         self.left = min(row["extent"][0] for row in self.rows)
@@ -389,6 +406,11 @@ class RowSet:
         self.bottom = y0
         self.top = self.rows[-1]["extent"][3]
         self.nets = list(dict.fromkeys(net for row in self.rows for net, _ in row["tracks"]))
+        self.stub_top = {}
+        for row in self.rows:
+            for net, x, top in row["stubs"]:
+                self.stub_top[(net, x)] = max(top, self.stub_top.get((net, x), top))
+        self.stub_x = {net: x for net, x in self.stub_top}
         self.column_x = {}
         self.place_columns(downward)
 
@@ -403,15 +425,28 @@ class RowSet:
             for net, _ in row["tracks"]:
                 reach[net] = index
         x = -1e9
-        for net in sorted(self.nets, key=lambda net: reach[net]):
+        previous = None
+        for net in sorted((net for net in self.nets if net not in self.stub_x), key=lambda net: reach[net]):
             start = max(row["right"] for row in order[:reach[net] + 1]) + 0.5
-            x = max(x + TRACK_PITCH, start)
+            pitch = 2 * TRACK_PITCH if net in QUIET or previous in QUIET else TRACK_PITCH
+            x = max(x + pitch, start)
             self.column_x[net] = x
+            previous = net
         self.end = x + 0.2
 
-    def wire(self, buses):
+    def wire(self, buses, skip=()):
         """Each net's column from its tracks to its bus, which is added to the bus's reach."""
         for net in self.nets:
+            if net in skip:
+                continue
+            if net in self.stub_x:
+                # a track of a stub net turns back to the stub instead of going to a column
+                for row in self.rows:
+                    for track_net, y in row["tracks"]:
+                        if track_net == net:
+                            self.lay.hline(MET2, self.stub_x[net], row["right"], y)
+                            self.lay.via1(self.stub_x[net], y)
+                continue
             x = self.column_x[net]
             ys = []
             for row in self.rows:
@@ -423,6 +458,10 @@ class RowSet:
                     ys.append(y)
             bus_y = buses.reach(net, x)
             self.lay.vline(MET1, x, min(ys + [bus_y]), max(ys + [bus_y]))
+            self.lay.via1(x, bus_y)
+        for (net, x), top in self.stub_top.items():
+            bus_y = buses.reach(net, x)
+            self.lay.vline(MET1, x, bus_y, top, width=STRIP_METAL)
             self.lay.via1(x, bus_y)
 
 
@@ -437,9 +476,15 @@ class Channel:
 
     def __init__(self, lay, y0, nets):
         self.lay = lay
-        self.y = {net: y0 + TRACK / 2 + TRACK_PITCH * index for index, net in enumerate(nets)}
+        self.y = {}
+        y = y0 + TRACK / 2
+        for index, net in enumerate(nets):
+            if net in QUIET and index > 0:
+                y += TRACK_PITCH
+            self.y[net] = y
+            y += TRACK_PITCH * (2 if net in QUIET else 1)
         self.xs = {net: [] for net in nets}
-        self.top = y0 + TRACK_PITCH * len(nets)
+        self.top = y - TRACK / 2
 
     def reach(self, net, x):
         if net not in self.y:
@@ -480,24 +525,28 @@ def place_clear(channel, below, above, candidates):
 # pull floats between the falling-rail events, so its bus sits beside vss, away from va and held.
 STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "held", "vss",
               "pull", "nf", "g4", "g4c"]
-CORE_NETS = ["va", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail", "vb"]
+CORE_NETS = ["vb", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail"]
 UNIT_SPACE = WELL_SPACE + 0.3
 STACK = "stack_detector"
 LEAKER = "n_detector"
+QUIET = {"vb"}  # columns with an empty pitch each side, to cut vb's coupling
 RESTORING = "restoring_detector"
 
 
 def draw(devices):
     lay = Layout("detector_core")
 
-    def unit(x, y, name, rows, switch=None, downward=True):
+    def unit(x, y, name, rows, switch=None, downward=True, one_well=True):
         body = body_of(devices, STACK, name)
         segments = [[device(devices, STACK, name, count)] for count in split(devices[(STACK, name)]["mult"], rows)]
         if switch:
             if body_of(devices, STACK, switch) != body:
                 raise SystemExit(f"draw_core: {switch} does not share the well of {name}")
             segments.append([device(devices, STACK, switch, dummies=(False, False), parts=2)])
-        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body, downward=downward)
+        return RowSet(lay, x, y, segments, pmos=True, lvt=True, body=body, downward=downward, one_well=one_well)
+
+    def flipped(segment):
+        return dict(segment, strips=segment["strips"][::-1], gates=segment["gates"][::-1])
 
     def single(cell, name, parts=1):
         return device(devices, cell, name, dummies=(False, False), parts=parts)
@@ -531,8 +580,10 @@ def draw(devices):
                                                   ([single(STACK, "xpull"), "tap"], False)],
                                       pmos=False, lvt=True, body="vss"))
                 x = rowsets[-1].end + UNIT_SPACE
+        # xmp1 must stay fifth, where the va route looks for it
         for name, rows in (("xmp1", 3), ("xf1", 2), ("xu4d", 3), ("xu4c", 3)):
-            rowsets.append(unit(x, y, name, rows))
+            # MP1's well is va, so each row keeps a well of its own to cut va's capacitance to vss
+            rowsets.append(unit(x, y, name, rows, one_well=(name != "xmp1")))
             x = rowsets[-1].end + UNIT_SPACE
         lay = saved
         return rowsets
@@ -574,7 +625,7 @@ def draw(devices):
          + ["tap"], True),
         ([single(LEAKER, "xmndown"), "tap"], False),
         ([device(devices, LEAKER, "xmn3", parts=6), "tap"], True),
-        ([single(LEAKER, "xsh"), "tap", pair, "tap", single(RESTORING, "xmnf")], False),
+        (["tap", pair, flipped(single(LEAKER, "xsh")), single(RESTORING, "xmnf"), "tap"], False),
     ]
     matched_set = RowSet(lay, x, y, matched_rows, pmos=False, lvt=True, body="vss", downward=False)
     ring_right = matched_set.end + 0.5
@@ -595,15 +646,17 @@ def draw(devices):
     def run(strips, gates):
         return {"strips": strips, "gates": gates, "w": mirror["w"], "l": mirror["l"]}
 
+    # MPo's drains share one x in three rows, so a single met1 stub carries vb down to its bus.
     mirror_rows = [
-        [single(LEAKER, "xmpup"), single(RESTORING, "xmp6")],
-        [run(["vrail", "vb", "vrail", "vb"], ["g", "g", "g"])],
-        [run(["vrail", "vb", "vrail", "vrail"], ["g", "g", "vrail"])],
-        [run(["ready", "vrail", "g", "g"], ["g", "g", "g"])],
+        [run(["vrail", "vb", "vrail"], ["g", "g"]), single(RESTORING, "xmp6")],
+        [run(["vrail", "vb", "vrail"], ["g", "g"])],
+        [run(["vrail", "vb"], ["g"])],
+        [run(["ready", "vrail", "g", "g"], ["g", "g", "g"]), single(LEAKER, "xmpup")],
     ]
 
     def mirror_set(lay_target, x0):
-        return RowSet(lay_target, x0, core_channel.top + 1.0, mirror_rows, pmos=True, lvt=True, body="vrail")
+        return RowSet(lay_target, x0, core_channel.top + 1.0, mirror_rows, pmos=True, lvt=True, body="vrail",
+                      stubs=("vb",))
 
     def follower_set(lay_target, x0):
         return RowSet(lay_target, x0, core_channel.top + 1.0, [[single(RESTORING, "xmp5")]], pmos=True,
@@ -611,24 +664,42 @@ def draw(devices):
 
     # Columns of the two bands cross the channel, so a column above may not share x with
     # a column below of another net. The mirror's vb column is first tried over MN2's.
-    below = [(x, net) for rowset in (leaker_set, matched_set) for net, x in rowset.column_x.items()]
+    below = [(x, net) for rowset in (leaker_set, matched_set) for net, x in rowset.column_x.items() if net != "va"]
     below.append((tie_x, "vss"))
     mirror_width = measure(mirror_set)
     follower_width = measure(follower_set)
 
     def above(x0):
-        columns = [(x0 + x, net) for net, x in mirror_set(Layout("scratch"), 0.0).column_x.items()]
+        scratch = mirror_set(Layout("scratch"), 0.0)
+        columns = [(x0 + x, net) for net, x in scratch.column_x.items()]
+        columns += [(x0 + x, net) for net, x in scratch.stub_top]
         start = x0 - UNIT_SPACE - follower_width
         return columns + [(start + x, net) for net, x in follower_set(Layout("scratch"), 0.0).column_x.items()]
 
-    aligned = matched_set.column_x["vb"] - mirror_set(Layout("scratch"), 0.0).column_x["vb"]
-    mirror_x = place_clear(core_channel, below, above, [aligned - GRID * step for step in range(400)])
+    aligned = matched_set.column_x["vb"] - max(x for _net, x in mirror_set(Layout("scratch"), 0.0).stub_top)
+    mirror_x = place_clear(core_channel, below, above,
+                           [aligned + GRID * step * sign for step in range(2000) for sign in (1, -1)])
     follower = follower_set(lay, mirror_x - UNIT_SPACE - follower_width)
     mirror_rowset = mirror_set(lay, mirror_x)
-    for rowset in (leaker_set, matched_set, mirror_rowset, follower):
+    for rowset in (leaker_set, mirror_rowset, follower):
         rowset.wire(core_channel)
-    for index, net in enumerate(("vrail", "vss", "va")):
+    matched_set.wire(core_channel, skip=("va",))
+    for index, net in enumerate(("vrail", "vss")):
         riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, core_channel), net)
+
+    # VA BY MET3
+    # va goes from the top of MP1's column straight to the gates of MN2 and MH in met3, which
+    # has the least capacitance to the substrate, instead of round the core channel.
+    mp1_set = upper[4]
+    va_x = mp1_set.column_x["va"]
+    va_low = max(y for row in mp1_set.rows for net, y in row["tracks"] if net == "va")
+    va_top = matched_set.rows[-1]["gate_y"]["va"]
+    gate_x = matched_set.rows[-1]["gate_start"]["va"]
+    lay.via2(va_x, va_low)
+    lay.vline(MET3, va_x, va_low, va_top, width=0.4)
+    lay.hline(MET3, va_x, gate_x - 1.0, va_top, width=0.4)
+    lay.hline(MET2, gate_x - 1.0, gate_x, va_top)
+    lay.via2(gate_x - 1.0, va_top)
 
     # CAPACITORS
     # The ramp and hold capacitors sit over the stack and land on its channel. The core's two
