@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep each design failure met while sizing the rail monitor, with its cause and fix, and the failures that are still open. "Sim all" names the run ``signoff sim signoff/rail_monitor.toml ramp lag ripple current trim tempco switch_drop`` on the schematic with estimated loads (every corner, with the mismatch samples of the rows). "Block" names ``scripts/block_sim.py`` on a deck of benches/blocks/ at the corner given (``make blocks`` runs them at tt and 27 C). "Crossings" names ``make crossings`` (doc/crossings.rst). Device figures come from ``make tables`` (doc/tables/). Every figure below is from the schematic unless it says that it comes from the extracted core.
+These notes keep each design failure met while sizing and drawing the rail monitor, with its cause and fix, and the failures that are still open. "Sim all" names the run ``signoff sim signoff/rail_monitor.toml ramp lag ripple current trim tempco switch_drop`` on the schematic with estimated loads (every corner, with the mismatch samples of the rows), made before the drawn leaves dropped those loads. "Extracted" names ``signoff sim`` of one bench at one corner on the core extracted from its layout, and "sign-off" the whole ``signoff run``. "Block" names ``scripts/block_sim.py`` on a deck of benches/blocks/ at the corner given (``make blocks`` runs them at tt and 27 C). "Crossings" names ``make crossings`` (doc/crossings.rst). Device figures come from ``make tables`` (doc/tables/). Every figure below is from the schematic unless it says that it comes from the extracted core.
 
 Sizing
 ------
@@ -14,13 +14,69 @@ Stage B mirrors the leakage of MN1 (nfet_01v8_lvt, 110 fingers of 10/0.5 um, 550
 
 The start-up holder watches the mirror itself. A copy of MPr drains into six of MN1's fingers (``ready``), and an inverter on ``ready`` drives ``hold``, which sits on a 7 x 7 um MIM capacitor to the rail. While ``hold`` is high it holds ``vc`` low, lifts the cascode bias and pulls the mirror gate down, so the mirror reaches its operating point before the rail does. Nothing of the holder sits on ``vb``, which carries 24.3 fF at tt with MPo's drains counted (block, n_detector_release, AC estimate).
 
+The hysteresis switch is an lvt 1/0.5 um device, so MH joins while ``vc`` is still half way up.
+
 Stage C is unchanged. Its switching level is the rail less 0.33 to 0.38 V, and it follows B within 1 mV on both edges at tt, ss_cold and ff_hot (block, n_detector).
 
-A 1.6 pF MIM capacitor from ``va`` to the rail compensates stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop. The capacitor adds current to ``va`` in proportion to the drop's own rise with the rail (MP1's drain conductance), which offsets most of it at ss_cold. A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``.
+A 2.0 pF MIM capacitor from ``va`` to the rail compensates stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop. The capacitor adds current to ``va`` in proportion to the drop's own rise with the rail (MP1's drain conductance), which offsets most of it at ss_cold. A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``. An lvt leaker of 13/0.5 um holds that gate at ground otherwise.
 
 The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
 
 The supply current row is judged at tt and 27 C only, where the monitor draws 8.5 nA at most (sim all, current at codes 000 and 100). Stage A draws 4.0 nA at code 000, B 4.0 nA and C 0.5 nA at a 1.8 V rail (block). Every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C, so the chip's budget must allow for the hot, fast corner.
+
+Layout and extraction
+---------------------
+
+layout/draw_core.py draws the core from the device sizes of cells/ in 93 x 140 um (13,007 um2). DRC, LVS and the planted fault pass (core). The table compares the wiring capacitance that Magic extracts (build/extracted/detector_core.spice, from ``signoff extract``) with the estimates that the undrawn leaves carried. The extracted figures hold wiring and the wells by area only (about 0.12 fF/um2, with no sidewall), and the devices' own junctions and gates come on top.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - To vss (fF)
+     - To vrail (fF)
+     - To other nets (fF)
+     - Estimate (fF)
+   * - ``va``
+     - 56.4
+     - 91.0
+     - 12.0
+     - 40 to vss
+   * - ``vb``
+     - 5.2
+     - 1.6
+     - 6.7
+     - 2 to vrail, about 24 with its devices
+   * - ``vc``
+     - 16.7
+     - 5.6
+     - 5.9
+     - 10 to vss
+   * - stack nodes g1 to g4c
+     - 31 to 44
+     - 0 to 41
+     - 33 to 63
+     - 33 to 45 to vss
+   * - ``g4``, ``nf``
+     - 17.9, 7.1
+     - 0, 1.4
+     - 43.7, 15.8
+     - 28, 7 to vss
+
+- The stack nodes extract at about their estimates to vss. g1's capacitance to the rail is its switch's well edge beside the rail's well.
+- Each stack node couples about 28 fF to its neighbours. Those nodes move together with the rail, so the coupling moves no charge.
+- ``va`` carries more than the estimate to vss because MP1's well is ``va`` and its bus runs across the stack. Its capacitance to the rail is mostly the MIM capacitor's own plate, which only adds to the compensation.
+- The kit has no n-well to substrate device that Magic extracts (parasitic_diode_ps2nw has no extraction rule), so no well junction on a switching node could come back as a drawn diode. The wells stay as Magic's area capacitance.
+
+Failures met on the extracted core:
+
+- **The lag rows missed after extraction.** With the first drawing ``vb`` carried 55 fF of wiring and the lag of each edge reached 9 to 12 mV at tt and ss_cold (extracted). Removing the extracted capacitors net by net showed ``va``, ``vb`` and the mirror gate as the largest parts. ``vb`` is now a single stub down the mirror's drains (13.5 fF), ``va`` runs from MP1 to MN2 and MH in metal 3, and the ramp MIM went from 1.6 to 2.0 pF. The lag is now 7.2 and 8.4 mV at tt, 0 and 9.5 mV at ss_cold and 4.8 and 5.4 mV at ff_hot (extracted).
+- **pull floated up with the rail.** The falling-rail pull-down's gate was held only by a 1/1 um lvt leaker, tens of femtoamps at ss and 0 C, and its extracted coupling to the rail and to ``held`` lifted it to 0.47 V at a 1.3 V rail on a 0.1 V/ms ramp. The pull-down then sank ``va``, and the ripple bench at ss_cold reasserted at a 1.37 V rising rail. The leaker is now 13/0.5 um, and the pull bus sits beside vss.
+- **rst_n chattered on the slow ramp at ff_hot.** At the trip ``vc`` stopped half way up for 0.3 ms, with the finisher and MP6 both on and the standard-Vt hysteresis switch only half on, so ``rst_n`` crossed half the rail three times and the slow ramp's hysteresis read -0.19 mV. Any small change of the extracted capacitance moved it, which marks a loop gain near one at the trip. The lvt hysteresis switch closes the loop while ``vc`` is still low, and the chatter is gone at every corner (extracted, lag bench).
+- **Columns shorted across a channel.** Columns of the bands above and below a channel shared x, which shorted the mirror gate, ``hold`` and ``ready`` in the first drawing. Each channel now orders its buses by band, and the script refuses a placement where two nets' columns meet.
+- **Dummies stayed in the netlist.** A dummy with its gate on the row's gate net was kept by LVS. Every dummy now ties its gate to the diffusion on both sides.
+- **Latch-up distance rules** (LU.2, LU.3) failed in the long rows. Taps now sit at both ends of every PMOS row and in the middle of the leaker's rows.
+- **An mcon stacked under a via1** passed DRC but was not connected by Magic, which left the guard ring floating. The two are now offset.
 
 Failures met and fixed
 ----------------------
@@ -60,7 +116,9 @@ Open failures
   - A 20 or 24-finger limiter with a 1/0.5 um lvt clamp from its plate to ground brought that to 0.20 V and the sf hysteresis to 35 to 42 mV, but the clamp's leakage loads ``va`` at DC, the largest trim step rose to 49.7 mV at tt and the falling lag at ss_cold to 9.4 to 9.9 mV. A 0.42/1 um clamp kept the steps at 48.1 mV but lost the falling-rail drag again (0.33 V), and the sf trigger was still 16 to 25 mV early.
 
   Each limiter leaves a CI row within 0.6 mV of its limit, so the direct capacitor is kept and the crossings at sf and at ss on 1 V/ms stay listed.
-- **No reassert at ss and 0 C on 1 V/ms** (crossings). The bias leg's picoamps cannot follow a 1 V/ms rail, so V_B sits about 0.1 V above its DC value there.
+- **No reassert at ss and 0 C on 1 V/ms** (crossings). ``va`` is still 0.43 V as the falling rail passes 0.5 V (0.28 V on the slow ramp), and the bias leg's picoamps cannot follow a 1 V/ms rail.
+- **Late release on a fast falling rail at ff and 0 C** (crossings, 1 V/ms). The mirror's V_SG sags to about 0.13 V against about 0.2 V at DC on the falling ramp, so K times I_L drops several times and stage B releases only at a 0.5 V rail (hysteresis 358 mV). Stage B alone lags 81 mV on that edge on the schematic (block, n_detector), so the cause is in the mirror's gate, whose charge to vss and to the holder must leave through the cascode. It was not traced further.
+- **The lag rows keep little margin.** The falling lag at ss_cold is 9.5 mV against 10 mV on the extracted core, and 10.8 mV with nominal passives at the same process and temperature (crossings).
 - **Temperature stretch.** The untrimmed shift to 70 C is +101 to +114 mV against the stretch row's 80 mV (sim all, tempco). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.27 for the bias leaker, 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 8.5 nA (sim all).
 - **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.

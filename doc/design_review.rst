@@ -1,7 +1,15 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, and a second reading of the plan and the specification added one case on the measurement definitions. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it. Figures are from the schematic. "Sim all" names the run ``signoff sim signoff/rail_monitor.toml ramp ripple current trim tempco switch_drop`` (every corner, with the mismatch samples of the rows), and "block" names ``make blocks`` (``scripts/block_sim.py`` on benches/blocks/, tt and 27 C).
+The plan of the rail monitor was reviewed before the first circuit, and again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker. A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+
+Runs named below:
+
+- "Sign-off" is ``signoff run signoff/rail_monitor.toml`` (every row at tt, ss_cold and ff_hot, with the rows' mismatch samples) on the detector core extracted from its layout, with the output buffer as a schematic.
+- "Core" is ``signoff run signoff/detector_core.toml`` (DRC, LVS, extraction, core_hysteresis and the layout fault).
+- "Crossings" is ``make crossings`` (doc/crossings.rst), on the extracted core.
+- "Block" is ``scripts/block_sim.py`` on a deck of benches/blocks/ at the corner given, on the schematic.
+- "Schematic" is ``signoff sim signoff/rail_monitor.toml ramp lag ripple current trim tempco switch_drop`` on the schematic with its estimated loads, before the drawn leaves dropped them.
 
 .. list-table::
    :header-rows: 1
@@ -15,28 +23,28 @@ The plan of the rail monitor was reviewed before the first circuit, and a second
    * - R1
      - ss at 0 C on a 1 V/ms rail: leakers 18 to 250 pA against well loads of tens of fF give 90 to 180 mV of lag.
      - Breaks hysteresis, function and temp_shift_cold.
-     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp become a crossing outside CI. The fix does not close the hysteresis row here: ss_cold still gives 241 mV (sim all), because the kit's leakers lose about 90 times from tt 27 C to ss 0 C while the ramp is only 10 times slower.
-     - hysteresis and function rows at every corner (sim all: function met, hysteresis open). The crossing run is open (``crossing_run`` in signoff/pending).
+     - The slow ramp goes with ss_cold and the fast ramp with ff_hot, and slow devices on the fast ramp are a crossing outside CI. The mirrored stage B and the capacitor on ``va`` close the CI corners. The crossing itself still fails: the monitor never reasserts there, and at 27 C on that ramp the codes span only 0.64 to 0.68 V.
+     - hysteresis, function and the lag rows at every corner (sign-off). Crossings at ss, 0 C on 1 V/ms and 0.01 V/ms, with the lag of each edge, ``va`` on the falling ramp and the mirror's V_SG (failure listed in signoff/pending).
    * - R2
      - The falling edge of ``vc`` waits on MP5's leakage, so ``rst_n`` may never reassert on a fast falling rail.
      - Breaks function at the crossing.
-     - A long-L NMOS finisher gated by ``vb`` pulls ``vc`` down. C switches 2.2 us after ``vb`` crosses its threshold at tt, where MP5 alone would take about 24 us (block, restoring_detector).
-     - function counts the reassert at every corner (sim all: met). Block runs show no reassert at ss 0 C on 1 V/ms, which stays open with the crossing run.
+     - A long-L NMOS finisher gated by ``vb`` pulls ``vc`` down. Stage C follows B within 1 mV on both edges at the CI corners (block, n_detector).
+     - function counts the reassert at every corner (sign-off). The missing reassert at ss, 0 C on 1 V/ms comes from stage B (R10, R16) and stays listed.
    * - R3
      - Well capacitance is missing from schematics and understated by Magic's area-only extraction.
      - Hides lag margin.
-     - Every undrawn leaf carries its well loads from the kit's diode cards (area and sidewall) beside its wire loads. The comparison with the extracted wells waits for the layout.
-     - Estimates in cells/. Comparison open (``layout.detector_core``).
+     - Undrawn leaves carried estimates from the kit's diode cards, and the drawn leaves dropped them. The extracted capacitance is compared with the estimates in doc/design_notes.rst. The kit has no n-well to substrate device that Magic extracts, so no well junction is added back as a diode.
+     - Design notes (extraction). Every row is judged on the extracted core (sign-off).
    * - R4
      - The trim window is 46.7 to 50 mV, and switch drops make the carry step unequal.
      - Breaks trim_range_up or trim_step_max.
-     - Groups at the top of the stack, switches of the units' flavour with their body at the source. The unit is set to 43.7 mV so that the whole-circuit steps, which also carry V_B's rise with the rail, land at 46.2 to 48.3 mV.
-     - trim bench (sim all: steps 46.2 to 48.3 mV, ranges 188 and 144 mV). switch_drop bench and its own row (largest ON drop 0.053 mV at codes 000, 011 and 100).
+     - Groups at the top of the stack, switches of the units' flavour with their body at the source. With V_B flat against the rail each step is one 23-finger unit plus the switch drops.
+     - trim bench and the switch_drop row (sign-off).
    * - R5
      - The current was budgeted at the trip and is judged at 1.8 V, where DIBL raises the leakers.
      - Breaks supply_current with short leakers.
-     - The budget is set at 1.8 V. MP1's current rises 1.6 times from the trip to 1.8 V against the plan's 1.5, and MN1's about 7 times, but the total stays at 6.3 nA.
-     - current bench at codes 000 and 100, just above the trigger and at 1.8 V (sim all: 2.8 and 3.0 nA above the trigger, 6.3 and 5.9 nA at 1.8 V). Leaker ratios open (``budget.leaker_dibl``).
+     - The budget is set at 1.8 V. MN1 is cascoded (1.02 from the trip to 1.8 V). MP1 (1.48 to 1.69) and MP5 (2.55) still miss the 1.5 ratio, but the total is met.
+     - current bench at codes 000 and 100 (sign-off). Ratios listed as ``budget.leaker_dibl``.
    * - R6
      - A single first-order lag in the model misses a lag that grows with the code.
      - Breaks model_trigger.
@@ -50,10 +58,50 @@ The plan of the rail monitor was reviewed before the first circuit, and a second
    * - R8
      - A small MH (0.2 x MN2) gives about 7 mV of hysteresis.
      - Sizing trap.
-     - MH = 1.15 x MN2, so k = 2.15, giving 29.3 mV at DC at tt and 26.7 to 35.8 mV over the corners at 0 and 70 C (block, n_detector, each corner).
-     - hysteresis row at every corner (sim all: ff_hot 50.5 mV met, tt 115 mV and ss_cold 241 mV open from ramp lag, see the design notes).
+     - MH equals MN2 (k = 2), for 22 to 29 mV at DC over the corners and temperatures (block, n_detector).
+     - hysteresis row at every corner (sign-off), core_hysteresis (core).
    * - S1
      - An output that sits partly released below the trigger (0.30 V at a 0.65 V rail, half rail crossed at 0.80 V) passed function, ripple_edges and ripple_glitch.
      - Passes a reset output that is 200 mV over the 100 mV glitch limit for 150 mV of rail.
      - function and glitches also fail when ``rst_n`` is above 0.1 V as the rail passes 0.25 V, or when its final rise from 0.1 V to half rail spans more than 5 mV of the underlying ramp.
-     - ``test_partly_released_output``, ``test_final_rise_span``, ``test_high_at_gate_is_one_glitch``; ramp and ripple benches at every corner (sim all: met).
+     - ``test_partly_released_output``, ``test_final_rise_span``, ``test_high_at_gate_is_one_glitch``; ramp and ripple benches at every corner (sign-off).
+   * - R9
+     - ``vb`` slewed on its leaker's own p-well, so the ramp set the hysteresis (115 mV at tt, 241 mV at ss_cold).
+     - Broke hysteresis at two corners.
+     - MN1's leakage is mirrored onto ``vb`` (K = 5), and its p-well and deep n-well are gone.
+     - hysteresis at every corner and the lag rows of the project's own (ramp trigger against a ramp 1000 times slower, 10 mV an edge), both on the extracted core (sign-off); core_hysteresis (core).
+   * - R10
+     - The mirror starts from zero, so a fast ramp outruns it, and a holder released by ``va`` lets B trip early.
+     - Breaks function at the crossing.
+     - The holder watches a copy of MPr into a leaker, holds ``vc`` low with an lvt device, lifts the cascode bias and pulls the mirror gate down until the copy carries current. ``rst_n`` stays low from a 0.25 V rail to the trigger at every CI corner and crossing. At sf and 27 C on 0.1 V/ms and at ss on 1 V/ms the trigger is set by the capacitor on ``va`` rather than by the code (design notes), so it is not trimmable there.
+     - Crossings at ss, 0 C on 1 V/ms and at sf and fs at 27 C, printing trigger, reassert and the mirror's V_SG at the trigger (failures listed in signoff/pending).
+   * - R11
+     - The lag budget of the mirrored stage B did not close at ss_cold as written.
+     - Breaks hysteresis at ss_cold, or leaves it under 3 mV of margin.
+     - Narrow, long MPr (2/8 um) and the holder kept off ``vb``. The capacitor from ``va`` to the rail (2.0 pF) offsets stage A's share. The layout keeps ``vb`` to a short stub (13.5 fF of wiring).
+     - hysteresis and lag rows at ss_cold (sign-off). ``vb``'s extracted capacitance in the design notes.
+   * - R12
+     - Stage B alone uses most of the sigma budget.
+     - Leaves the 15 mV row little margin.
+     - MN1 at 550 um2, MPr at 16 um2, MN2 and MH at 6 um2, MN3 at 72 um2.
+     - trigger_sigma with its 30 samples and the trimmed trigger's 20 samples a corner (sign-off).
+   * - R13
+     - The cascode cannot be biased from a node that already exists.
+     - Breaks the threshold, start-up or hysteresis.
+     - A dedicated leg: an lvt leaker over two lvt diodes, held by a MIM capacitor. MN1 keeps 120 to 175 mV of V_DS at every corner and temperature, and MPr 0.26 to 0.31 V of V_SG at the release of code 000 (0.46 V at sf).
+     - benches/blocks/n_detector_release.sp at each corner (block) and at every crossing (crossings).
+   * - R14
+     - The trigger is nearly proportional to absolute temperature.
+     - The ±80 mV stretch row fails.
+     - The binding ±150 mV rows are met. A kit junction diode or a long lvt diode in the fixed segment was worked out and rejected (design notes), so the hot stretch row stays unmet.
+     - temp_shift rows and stretch rows at every corner (sign-off); ``stretch.temp_shift_hot`` in signoff/pending.
+   * - R15
+     - At a 0.25 V rail the buffer let ``rst_n`` rise at fs.
+     - Breaks function at a crossing.
+     - The buffer is ratioed for the worst skew: ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C.
+     - benches/blocks/output_buffer.sp (block, every skew and temperature); crossings at sf and fs.
+   * - R16
+     - On a fast falling rail ``va`` stays up and the monitor never reasserts.
+     - Breaks function at the crossing.
+     - The capacitor from ``va`` to the rail and a falling-rail pull-down that acts only when the rail outruns a diode's leakage. At ss, 0 C on 1 V/ms ``va`` is still 0.43 V as the falling rail passes 0.5 V (0.28 V on the slow ramp), and the monitor does not reassert.
+     - Crossing at ss, 0 C on 1 V/ms, printing ``va`` as the falling rail passes 0.5 V (failure listed in signoff/pending).
