@@ -63,7 +63,7 @@ layout/draw_core.py draws the core from the device sizes of cells/ in 93 x 140 u
      - 43.7, 15.8
      - 28, 7 to vss
 
-- The stack nodes extract at about their estimates to vss. g1's capacitance to the rail is its switch's well edge beside the rail's well.
+- The stack nodes extract at about their estimates to vss.
 - Each stack node couples about 28 fF to its neighbours. Those nodes move together with the rail, so the coupling moves no charge.
 - ``va`` carries more than the estimate to vss because MP1's well is ``va`` and its bus runs across the stack. Its capacitance to the rail is mostly the MIM capacitor's own plate, which only adds to the compensation.
 - The kit has no n-well to substrate device that Magic extracts (parasitic_diode_ps2nw has no extraction rule), so no well junction on a switching node could come back as a drawn diode. The wells stay as Magic's area capacitance.
