@@ -30,15 +30,17 @@ cwire rst_n 0 20f
 .tran {step_max} {stop_v*rise_time/vdd} 0 {step_max}
 
 .control
-save v(rail) v(rst_n) v(xdut.xcore.xa.g1) v(xdut.xcore.xa.g2) v(xdut.xcore.xa.g4)
+* The switch nodes carry their names in the extracted core, xa_g1 for the schematic's xa.g1,
+* because every row of this configuration is judged on the drawn core.
+save v(rail) v(rst_n) v(xdut.xcore.xa_g1) v(xdut.xcore.xa_g2) v(xdut.xcore.xa_g4)
 set failures = 0
 
 * CODE 000
 run
 let release = v(rst_n) - v(rail)/2
-let s1 = v(rail) - v(xdut.xcore.xa.g1)
-let s2 = v(xdut.xcore.xa.g1) - v(xdut.xcore.xa.g2)
-let s4 = v(xdut.xcore.xa.g2) - v(xdut.xcore.xa.g4)
+let s1 = v(rail) - v(xdut.xcore.xa_g1)
+let s2 = v(xdut.xcore.xa_g1) - v(xdut.xcore.xa_g2)
+let s4 = v(xdut.xcore.xa_g2) - v(xdut.xcore.xa_g4)
 let start_time = 0
 meas tran start_time when v(rail)=0.25 rise=1
 let trigger_000_v = 0
@@ -69,9 +71,9 @@ alter rtrim0_up = 10k
 alter rtrim0_down = 1e12
 run
 let release = v(rst_n) - v(rail)/2
-let s1 = v(rail) - v(xdut.xcore.xa.g1)
-let s2 = v(xdut.xcore.xa.g1) - v(xdut.xcore.xa.g2)
-let s4 = v(xdut.xcore.xa.g2) - v(xdut.xcore.xa.g4)
+let s1 = v(rail) - v(xdut.xcore.xa_g1)
+let s2 = v(xdut.xcore.xa_g1) - v(xdut.xcore.xa_g2)
+let s4 = v(xdut.xcore.xa_g2) - v(xdut.xcore.xa_g4)
 let start_time = 0
 meas tran start_time when v(rail)=0.25 rise=1
 let trigger_011_v = 0
@@ -100,9 +102,9 @@ alter rtrim0_up = 1e12
 alter rtrim0_down = 10k
 run
 let release = v(rst_n) - v(rail)/2
-let s1 = v(rail) - v(xdut.xcore.xa.g1)
-let s2 = v(xdut.xcore.xa.g1) - v(xdut.xcore.xa.g2)
-let s4 = v(xdut.xcore.xa.g2) - v(xdut.xcore.xa.g4)
+let s1 = v(rail) - v(xdut.xcore.xa_g1)
+let s2 = v(xdut.xcore.xa_g1) - v(xdut.xcore.xa_g2)
+let s4 = v(xdut.xcore.xa_g2) - v(xdut.xcore.xa_g4)
 let start_time = 0
 meas tran start_time when v(rail)=0.25 rise=1
 let trigger_100_v = 0

@@ -26,27 +26,38 @@ The core is a cascade of three generalized voltage detectors, after "A Novel and
 
 ## Results
 
-The table is spec/table.md of the run `signoff sim signoff/rail_monitor.toml ramp ripple current trim tempco switch_drop`, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the schematic with estimated wire and well loads, since no layout is drawn yet. The model row is not in the table, because the model is not built yet. Open items are listed in signoff/pending, and the design notes (doc/design_notes.rst) explain the hysteresis miss.
+The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The switch drop row is from `signoff sim signoff/rail_monitor.toml switch_drop --corner tt` on the same extracted core. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge). The model row is open, because the model is not built yet. Open items and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | releases once, rail to rail, at typical (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | releases once, rail to rail, at every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77989 | V | ss_cold temp=27 sample 3 | 0.77989 | 0.81939 | met on the schematic |
-| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.1883 | V | tt | 0.1883 | 0.1883 | met on the schematic |
-| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14387 | V | tt | 0.14387 | 0.14387 | met on the schematic |
-| largest step between adjacent codes | at most 0.05 | 0.048259 | V | tt | 0.048259 | 0.048259 | met on the schematic |
-| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.046234 | V | tt | 0.046234 | 0.046234 | met on the schematic |
-| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.0061862 | V | tt, sigma of 30 samples | 0.0061862 | 0.0061862 | met on the schematic |
-| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.026935 | V | ff_hot | 0.011488 | 0.026935 | met on the schematic |
-| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.072644 | V | ff_hot | 0.062993 | 0.072644 | met on the schematic |
-| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.026935 | V | ff_hot | 0.011488 | 0.026935 | met on the schematic (stretch) |
-| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.072644 | V | ff_hot | 0.062993 | 0.072644 | met on the schematic (stretch) |
-| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.24093 | V | ss_cold | 0.050507 | 0.24093 | missed on the schematic |
+| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.82339 | V | ss_cold temp=27 sample 1 | 0.77689 | 0.82339 | met on the schematic |
+| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.18733 | V | tt | 0.18733 | 0.18733 | met on the schematic |
+| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14401 | V | tt | 0.14401 | 0.14401 | met on the schematic |
+| largest step between adjacent codes | at most 0.05 | 0.048999 | V | tt | 0.048999 | 0.048999 | met on the schematic |
+| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.044999 | V | tt | 0.044999 | 0.044999 | met on the schematic |
+| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.0074629 | V | tt, sigma of 30 samples | 0.0074629 | 0.0074629 | met on the schematic |
+| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | -0.063243 | V | ss_cold | -0.063243 | -0.028254 | met on the schematic |
+| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.10568 | V | ff_hot | 0.10375 | 0.10568 | met on the schematic |
+| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | -0.063243 | V | ss_cold | -0.063243 | -0.028254 | met on the schematic (stretch) |
+| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.10568 | V | ff_hot | 0.10375 | 0.10568 | missed on the schematic (stretch) |
+| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.034079 | V | ss_cold | 0.034079 | 0.042558 | met on the schematic |
 | output edges on a 0.1 V/ms ramp with 20 mV pp of 10 kHz ripple | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | output excursions above 100 mV between a 0.25 V rail and the release edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 6.278 | nA | tt | 6.278 | 6.278 | met on the schematic |
-| largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.052789 | mV | tt | 0.052789 | 0.052789 | met on the schematic |
+| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 8.5381 | nA | tt | 8.5381 | 8.5381 | met on the schematic |
+| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 |  | V |  |  |  | not measured (the model is not built) |
+| largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.048316 | mV | tt | 0.048316 | 0.048316 | met on the schematic |
+| rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.007228 | V | tt | 0 | 0.007228 | met on the schematic |
+| falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.009492 | V | ss_cold | 0.005426 | 0.009492 | met on the schematic |
+
+The drawn core's own configuration, `signoff run signoff/detector_core.toml`, passes DRC, LVS and its planted layout fault, and judges the core alone with `vc` loaded by the output buffer:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| detector core alone, vc loaded by the output buffer: rising release minus falling reassert on the corner's ramp | at least 0.02, at most 0.06 | 0.033308 | V | ss_cold | 0.033308 | 0.042379 | met |
+
+![Layout of the detector core](doc/detector_core_layout.png)
 
 ## Setting up
 
