@@ -89,7 +89,7 @@ First circuit:
 - **The DC hysteresis collapsed in a closed-loop DC sweep.** ngspice solves onto the low branch at the jump. The block bench takes the two thresholds from open-loop copies with the switch held off and on.
 - **The finisher set most of the V_B mismatch.** A minimum-size finisher (0.42/0.15 um) gave 6.6 mV of V_B sigma. At 0.42/2 um, with MP6 at 0.84/2 um, it is 3.5 mV.
 - **The supply current rang.** With trapezoidal integration the probe current swung from -0.4 to +2 nA around a 0.85 nA mean on the rising ramp. Every bench runs with ``method=gear``.
-- **The ramp set the hysteresis.** The first stage B had MN1 in its own p-well with its body at ``vb``, and MN1 leaked only about 2 pA for each fF of that p-well at tt, 35 times less at ss and 0 C. ``vb`` lagged about 39 mV an edge at tt, so the row read 115 mV at tt and 241 mV at ss_cold. Three attempts on MN1 (L = 0.35 um, wider fingers, W = 160 um) left it at 107 to 220 mV for B and C alone. The fix is the mirrored leaker above. The ramp hysteresis is now 31.4 to 37.1 mV at the three corners and each edge lags its DC level by 6 mV or less (sim all, ramp and lag).
+- **The ramp set the hysteresis.** The first stage B had MN1 in its own p-well with its body at ``vb``, and MN1 leaked only about 2 pA for each fF of that p-well at tt, 35 times less at ss and 0 C. ``vb`` lagged about 39 mV an edge at tt, so the row read 115 mV at tt and 241 mV at ss_cold. Three attempts on MN1 (L = 0.35 um, wider fingers, W = 160 um) left it at 107 to 220 mV for B and C alone. The fix is the mirrored leaker above. The ramp hysteresis is now 31.4 to 37.1 mV at the three corners and each edge lags its DC level by 6 mV or less (sim all, ramp and lag), and 34.1 to 42.6 mV with lags of 9.5 mV or less on the extracted core (sign-off).
 
 Mirrored stage B:
 

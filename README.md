@@ -2,7 +2,7 @@
 
 The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
 
-The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only and the ramp adds only a few millivolts to each edge. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only and the ramp moves each edge by less than 10 mV at every corner. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
 
 ```
  vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
