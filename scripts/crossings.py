@@ -41,6 +41,7 @@ EXTRACTED_PROBES = PROBES | {"gate": "v(xdut.xcore.xb_g)"}
 def probes(core):
     return EXTRACTED_PROBES if core else PROBES
 
+
 PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.I)
 
 
@@ -140,7 +141,9 @@ def misses(crossing, monitor, trim):
             found.append(f"hysteresis {1e3 * hysteresis:.1f} mV is outside 20 to 60 mV")
         for edge in ("rise", "fall"):
             lag = monitor.get(f"{edge}_v")
-            if lag is not None and lag > LAG_MAX_V:
+            if lag is None:
+                found.append(f"{edge} lag not measured: the ramp or the slow ramp has no trigger or reassert")
+            elif lag > LAG_MAX_V:
                 found.append(f"{edge} lag {1e3 * lag:.1f} mV is over 10 mV")
     return found
 

@@ -53,3 +53,10 @@ def test_runs_that_failed():
     assert "did not run" in crossings.misses(JUDGED, {"error": "ngspice failed"}, TRIMMED)[0]
     found = crossings.misses(JUDGED, GOOD, {"error": "no release at codes 000"})
     assert len(found) == 1 and "trim sweep" in found[0]
+
+
+def test_lag_not_measured_is_a_miss():
+    monitor = {key: value for key, value in GOOD.items() if key not in ("rise_v", "fall_v")}
+    found = crossings.misses(JUDGED, monitor, TRIMMED)
+    assert len(found) == 2 and all("not measured" in reason for reason in found)
+    assert crossings.misses(RECORDED, monitor, TRIMMED) == []
