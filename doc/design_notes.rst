@@ -77,6 +77,8 @@ Failures met on the extracted core:
 - **Dummies stayed in the netlist.** A dummy with its gate on the row's gate net was kept by LVS. Every dummy now ties its gate to the diffusion on both sides.
 - **Latch-up distance rules** (LU.2, LU.3) failed in the long rows. Taps now sit at both ends of every PMOS row and in the middle of the leaker's rows.
 - **An mcon stacked under a via1** passed DRC but was not connected by Magic, which left the guard ring floating. The two are now offset.
+- **va shorted to vss in LVS.** A met2 riser above MP1's ``va`` column crossed the vss track where it turned to its own column. The via2 now stacks straight on the column's top via1.
+- **The switch drop bench gave no value on the extracted core.** It probed the switch nodes by their schematic paths (``xa.g1``), which the flat extracted netlist names ``xa_g1``, so every drop was an unknown vector in the first whole sign-off run. The bench now probes the extracted names, since every row of that configuration is judged on the drawn core.
 
 Failures met and fixed
 ----------------------
