@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks crossings tables layout clean
+.PHONY: all check test ramp blocks crossings tables datasheet layout clean
 
 all: test
 
@@ -41,6 +41,12 @@ tables:
 	$(PYTHON) scripts/device_tables.py --process tt --temp 27 --out doc/tables/tt_27.txt
 	$(PYTHON) scripts/device_tables.py --process ss --temp 0 --out doc/tables/ss_0.txt
 	$(PYTHON) scripts/device_tables.py --process ff --temp 70 --out doc/tables/ff_70.txt
+
+# datasheet tables and plots (doc/generated) from a finished sign-off run, outside make check
+# DATASHEET_FLAGS=--no-model leaves out the model bench and doc/model_sweeps.csv for a run without them.
+SIGNOFF_RUN ?= build/signoff/rail_monitor
+datasheet:
+	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUN) $(DATASHEET_FLAGS)
 
 # drawn detector core; CELLS names the folder whose netlists give the device sizes
 CELLS ?= cells
