@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks crossings tables datasheet layout clean
+.PHONY: all check test ramp blocks crossings tables datasheet sweeps layout model clean
 
 all: test
 
 # README's test command: pytest, then signoff run whole on each configuration
-check: layout
+check: layout model
 	mkdir -p build
 	scripts/check.sh
 
@@ -47,6 +47,20 @@ tables:
 SIGNOFF_RUN ?= build/signoff/rail_monitor
 datasheet:
 	$(PYTHON) scripts/datasheet_plots.py $(SIGNOFF_RUN) $(DATASHEET_FLAGS)
+
+# Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/rail_monitor.osdi
+
+build/model/rail_monitor.osdi: model/rail_monitor.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# model sweeps outside CI: the model bench fits at each corner, then the model alone is swept (doc/model_sweeps.*)
+sweeps: layout model
+	mkdir -p build/sweeps
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweeps/fit > build/sweeps/fit.out 2>&1 \
+		|| { cat build/sweeps/fit.out; exit 1; }
+	$(PYTHON) scripts/model_sweeps.py --fits build/sweeps/fit --corners tt ss_cold ff_hot --out doc/model_sweeps.csv
 
 # drawn detector core; CELLS names the folder whose netlists give the device sizes
 CELLS ?= cells

@@ -49,20 +49,23 @@ def circuit_lines(temp, process="tt", core=None):
     return lines
 
 
-def deck(params, runs, temp=None, process="tt", core=None):
-    """The template's circuit with given parameters, and one transient a code: runs is [(label, {param: value})]."""
+def deck(params, runs, temp=None, process="tt", core=None, circuit=None, pre=()):
+    """The template's circuit with given parameters, and one transient a code: runs is [(label, {param: value})].
+
+    circuit replaces the monitor's lines (a model in its place), and pre are control lines read before the circuit.
+    """
     body = []
     for line in TEMPLATE.read_text().split("\n")[1:]:
         if line.strip().lower().startswith(".control"):
             break
         if line.strip().lower().startswith(".include"):
-            body += circuit_lines(temp, process, core)
+            body += circuit_lines(temp, process, core) if circuit is None else list(circuit)
         elif line.strip().lower().startswith(".tran"):
             body += [f".param {name}={value}" for name, value in params.items()]
             body.append(line)
         else:
             body.append(line)
-    control = [".control", "set wr_singlescale", "set wr_vecnames"]
+    control = [".control", *pre, "set wr_singlescale", "set wr_vecnames"]
     for label, changes in runs:
         control += [f"alterparam {name}={value}" for name, value in changes.items()]
         control += ["reset", "run", f"wrdata trigger_{label}.dat v(ramp) v(rail) v(rst_n)", "destroy all"]
