@@ -80,6 +80,30 @@ Failures met on the extracted core:
 - **va shorted to vss in LVS.** A met2 riser above MP1's ``va`` column crossed the vss track where it turned to its own column. The via2 now stacks straight on the column's top via1.
 - **The switch drop bench gave no value on the extracted core.** It probed the switch nodes by their schematic paths (``xa.g1``), which the flat extracted netlist names ``xa_g1``, so every drop was an unknown vector in the first whole sign-off run. The bench now probes the extracted names, since every row of that configuration is judged on the drawn core.
 
+Model
+-----
+
+model/rail_monitor.va is a behavioural model with the transistor top's ports. Stage A is one node ``va``: the stack carries I_A exp((vrail - va - D) / s) against MP1's I_A, with D and s built from a fixed part and one part for each trim pin, and ``va`` carries a capacitance to vss (the stack's well charge) and the MIM capacitance to the rail. Stage B is the node ``vb``, pulled up by the mirror and down by MN2 and MN3 as I exp((va - V_B) / a), with MH's share added through a tanh of ``vc``, so the hysteresis is held by positive feedback and no event is used. A mirror gate node with capacitance to vss gives MPo's extra current on a rising rail. Stage C is the node ``vc`` and the buffer is a tanh of ``vc``. Every current is an exponential that levels off ten e-folds above its threshold, as a device leaving weak inversion does, and every lag comes from ``ddt`` on these nodes.
+
+The model bench (``scripts/model_bench.py``, bench ``model``) fits it at each corner from block runs of the extracted core, with ``va`` and ``vb`` brought out as ports of a copy of the netlist, at 0 C and 70 C:
+
+- stage C alone: ``vc`` against ``vb`` at a 0.8 V rail gives C's switching level;
+- stage B alone: the current into ``vb``, held at C's switching level, against ``va`` at rails of 0.6, 0.85 and 1.1 V gives V_B (where MN2 and MN3 sink exactly MPo's current), its slope a, K I_L and the MH ratio (with ``vc`` high);
+- stage A alone: the current into ``va``, held at V_B, against the rail at codes 000, 001, 010, 100 and 111 gives D, s and I_A for each code, and MP1's DIBL from ``va`` 0.1 V either side;
+- node capacitances: ``vb`` and ``vc`` by an ac run, and the MIM from ``va`` to the rail with the wiring between them from the netlist;
+- ramps on the corner's slope: A alone at the five codes with B held off, and B and C alone with ``va`` following the rail at each code's drop. scipy fits the capacitance of ``va`` and of ``vb`` (and the mirror gate's, when ``vb``'s measured capacitance does not give B's lag) by integrating the model's equations for one stage.
+
+Each parameter is then written as a value at 0 C plus a slope in temperature, and each capacitance as a part at code 000 plus one part for each trim pin, by least squares over the five codes. The bench ramps the model and the transistors (the extracted core) at codes 000 to 111, at 0 C and 70 C, on the corner's ramp and prints the error of each and the worst (``model.error_v``). It never uses the whole monitor's trigger in a fit.
+
+Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
+
+- **Stage B's lag could not be one capacitance on ``vb``.** At ff and 0 C on 1 V/ms the transistors lag 40 mV (code 000) to 67 mV (code 111) in stage B alone. A ``vb`` large enough for that cannot follow the rail before the trip, so the model released at a 0.53 to 0.56 V rail (error up to 0.40 V). The transistors' mirror carries more current on the ramp (V_SG 0.209 V against 0.199 V at DC at code 000), so the model's mirror gate got capacitance to vss. ``vb`` keeps the capacitance of its ac run (42 fF at tt), and the gate takes the rest.
+- **A lag fitted at codes 0 and 7 and spread by unit count missed the middle codes.** The lag does not grow with the code: at tt and 0 C it is 11, 24 and 11 mV at codes 000, 011 and 111 (extracted, whole monitor, against a ramp 1000 times slower), because stage A's lead from the MIM grows with the stack and stage B's lag with the rail. The error reached -8.9 mV at code 011 at tt and -9.0 mV at ff_hot. Ramps at codes 001, 010 and 100 as well, with a part for each trim pin, brought the worst error to 4.9 mV at tt.
+- **The stack's drop from an exponential fit came out 8 mV high at code 111.** Nine devices in series are not one exponential over a wide window. D is now where the stack's current equals MP1's, and s the logarithmic slope there.
+- **The model's DC balance sat 2 to 4 mV above D at code 000.** Its stack current carries the factor 1 - exp(-x / V_T), which is 0.90 at 70 C for a 67 mV drop. The model's D is taken below the measured balance by s ln of that factor.
+- **ngspice stopped with a time step too small at a 1.76 V rail.** MP6's exponential reached 1e20 times its threshold current. The exponentials now level off at e^10.
+- **The first stage C current was MP6 against a finisher fully on.** With ``vb`` at the rail the finisher drew 1.2 uA from ``vc``'s source, and the stage B integration ran for minutes. C's current is now MP6's at its switching level (3 nA at tt and 0 C).
+
 Failures met and fixed
 ----------------------
 

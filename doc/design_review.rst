@@ -48,8 +48,8 @@ Runs named below:
    * - R6
      - A single first-order lag in the model misses a lag that grows with the code.
      - Breaks model_trigger.
-     - The model's lag is to scale with the number of stack devices, fitted from stage A at codes 0 and 7.
-     - Open with the model (``model``, ``rail_monitor:spec:model_trigger``).
+     - The lag does not grow evenly with the code on the extracted core (11, 24 and 11 mV at codes 000, 011 and 111 at tt and 0 C), so the model's lag comes from its nodes: ``va`` charges through the stack's exponential, whose slope has a part for each trim pin, and ``vb`` and the mirror gate set B's onset. Their capacitances are fitted from ramps of A alone and of B and C alone at codes 000, 001, 010, 100 and 111, with a part for each trim pin (design notes, Model).
+     - model_trigger at every corner (sign-off), which prints the error at each code at 0 C and 70 C.
    * - R7
      - The measurement windows named the wrong edge, and crossings near a 0 V rail compared millivolt signals.
      - Can pass or fail function and ripple_glitch wrongly.
@@ -105,3 +105,33 @@ Runs named below:
      - Breaks function at the crossing.
      - The capacitor from ``va`` to the rail and a falling-rail pull-down that acts only when the rail outruns a diode's leakage. At ss, 0 C on 1 V/ms ``va`` is still 0.43 V as the falling rail passes 0.5 V (0.28 V on the slow ramp), and the monitor does not reassert.
      - Crossing at ss, 0 C on 1 V/ms, printing ``va`` as the falling rail passes 0.5 V (failure listed in signoff/pending).
+
+The plan's review gained no finding on the drawn core, so nothing beyond R16 was repaired with the model, the faults and the datasheet.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project (``[[fault]]`` entries), and the layout is redrawn from the patched cells before its row runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 32 14 36
+
+   * - Fault
+     - Slip
+     - Row
+     - Effect
+   * - short_stack_unit
+     - One finger row of stack unit xu2b drawn with a gate 0.2 um short.
+     - lvs (core)
+     - LVS reports the size mismatch.
+   * - trim_groups_swapped
+     - The gates of the bypass switches of groups 1 and 2 exchanged, so trim0 takes two units and trim1 one.
+     - trim_monotonic
+     - The step from code 001 to 010 is -47.0 mV against +45.0 mV or more (trim bench at tt on the patched copy, extracted core). The largest step becomes 96.3 mV.
+   * - hysteresis_switch_inverted
+     - The hysteresis switch gated by the buffer's middle node instead of ``vc``, which turns the feedback around B negative.
+     - hysteresis
+     - The hysteresis falls to 10.0, 3.4 and 6.2 mV at tt, ss_cold and ff_hot (42.6, 34.1 and 41.6 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core).
+
+The exchanged trim switches move the model. The model bench fits each trim pin's drop from stage A alone at codes 001, 010 and 100, and on the patched copy at tt (``signoff sim signoff/rail_monitor.toml model --corner tt``) ``drop_pin0`` moves from 45.1 to 88.7 mV and ``drop_pin1`` from 88.7 to 45.1 mV, while ``drop_fixed`` (65.0 mV) and ``drop_pin2`` (175.1 mV) stay. The model then follows the faulted transistors within 5.2 mV, so model_trigger itself does not catch the fault, and trim_monotonic does. The inverted hysteresis switch adds a port to the core, and the model bench, which opens the core by its six ports, does not run on that copy.

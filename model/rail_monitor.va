@@ -154,7 +154,7 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
         held = current_l * bounded((V(vrail, gate) - mirror_vsg) / (mirror_n * thermal)) * forward(V(vrail, gate) / thermal);
         cap_mirror = max(cap_gate + cap_gate_tc * temp_rise + bit0 * (cap_gate_pin0 + cap_gate_pin0_tc * temp_rise)
                          + bit1 * (cap_gate_pin1 + cap_gate_pin1_tc * temp_rise)
-                         + bit2 * (cap_gate_pin2 + cap_gate_pin2_tc * temp_rise), 0);
+                         + bit2 * (cap_gate_pin2 + cap_gate_pin2_tc * temp_rise), 1e-15);
         I(vrail, gate) <+ held;
         I(gate, vss) <+ current_l * forward(V(gate, vss) / thermal) + cap_mirror * ddt(V(gate, vss));
         pull_up = mirror_ratio * held * forward(V(vrail, vb) / thermal);

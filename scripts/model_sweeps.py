@@ -58,25 +58,26 @@ def main():
     def run(job):
         corner, slope, temp, folder = job
         work = arguments.fits.resolve() / "sweeps" / corner / f"{slope:g}_{temp}"
-        return sweep(work, folder / "model_card.spice", folder / "header.spice", temp, slope)
+        try:
+            return sweep(work, folder / "model_card.spice", folder / "header.spice", temp, slope), None
+        except (MeasurementError, SystemExit) as error:
+            return [None] * len(CODES), str(error)
 
-    try:
-        with ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(run, jobs))
-    except MeasurementError as error:
-        sys.exit(f"sweeps: {error}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        outcomes = list(pool.map(run, jobs))
+    results = [triggers for triggers, _ in outcomes]
 
     rows = ["corner,code,temp_c,slope_v_per_ms,trigger_v"]
     failures = []
-    for (corner, slope, temp, _), triggers in zip(jobs, results):
+    for (corner, slope, temp, _), (triggers, error) in zip(jobs, outcomes):
         for code, trigger in zip(CODES, triggers):
             if trigger is None:
-                failures.append((corner, code, temp, slope))
+                failures.append((corner, code, temp, slope, error or "no release"))
             else:
                 rows.append(f"{corner},{code},{temp},{slope:g},{trigger:.6f}")
     arguments.out.write_text("\n".join(rows) + "\n")
     arguments.out.with_suffix(".rst").write_text(summary(jobs, results, failures))
-    print(f"{len(rows) - 1} triggers and {len(failures)} runs with no release written to {arguments.out}")
+    print(f"{len(rows) - 1} triggers and {len(failures)} codes without one written to {arguments.out}")
 
 
 def summary(jobs, results, failures):
@@ -104,9 +105,10 @@ def summary(jobs, results, failures):
         for corner in corners:
             value = table[(corner, slope, 25)][4]
             lines.append(f"     - {value:.4f}" if value is not None else "     - no release")
-    lines += ["", "Runs with no release", ""]
+    lines += ["", "Runs without a trigger", ""]
     if failures:
-        lines += [f"- {corner}, code {code:03b}, {temp} C, {slope:g} V/ms" for corner, code, temp, slope in failures]
+        lines += [f"- {corner}, code {code:03b}, {temp} C, {slope:g} V/ms: {reason}"
+                  for corner, code, temp, slope, reason in failures]
     else:
         lines.append("None: the model released in every run of the sweep.")
     return "\n".join(lines) + "\n"

@@ -63,17 +63,19 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives these figures with 
 
 ## Setting up
 
-The project needs ngspice 45, Magic and netgen, the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages of requirements.txt (gdstk draws the layout), and `signoff`, the project's sign-off tool, which runs DRC, LVS, extraction and the benches. Only a `signoff run` whose last line reads `SIGNOFF PASS` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in signoff/pending.
+The project needs ngspice 45, Magic and netgen, OpenVAF (which compiles the Verilog-A model for ngspice), the SKY130 PDK under `$PDK_ROOT` (sky130A), Python 3.11 with the packages of requirements.txt (gdstk draws the layout), and `signoff`, the project's sign-off tool, which runs DRC, LVS, extraction and the benches. Only a `signoff run` whose last line reads `SIGNOFF PASS` is a sign-off. SIGNOFF OPEN means that every failing item is on the open list in signoff/pending.
 
 Run the main job, the typical ramp at code 100 on the extracted core, which prints its trigger (it exits 0 when the simulation ran, whatever a row says):
 
     make ramp
 
-Pass the tests (pytest on the measurement code, the layout drawn from source, then `signoff run` whole on each configuration in signoff/):
+Pass the tests (pytest on the measurement code, the layout drawn and the Verilog-A model compiled from source, then `signoff run` whole on each configuration in signoff/):
 
     make check
 
-`.ci/run` installs the packages and runs `make check`. `make crossings` runs the crossings outside CI and writes doc/crossings.rst, `make blocks` runs the block benches at tt, and `make tables` writes the device tables.
+`.ci/run` installs the packages and runs `make check`. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make crossings` runs the crossings outside CI and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
+
+The monitor has no logic: its trim pins are static and its only gates are the buffer's transistors, so there is no logic bench, Icarus test, OpenROAD flow or logic fault.
 
 ## Files
 
@@ -82,7 +84,8 @@ Pass the tests (pytest on the measurement code, the layout drawn from source, th
 | cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
 | layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
 | benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, and block benches in benches/blocks/ |
-| scripts/ | measurement code, the trim, temperature and crossing drivers, the device tables and a runner for block decks |
-| tests/ | pytest cases of the measurement code, and the planted layout fault in tests/faults/ |
+| scripts/ | measurement code, the trim, temperature and crossing drivers, the model bench and sweeps, the datasheet generator, the device tables and a runner for block decks |
+| model/ | rail_monitor.va, the Verilog-A model for OpenVAF, with the transistor top's ports |
+| tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ (one layout fault, two circuit faults) |
 | signoff/ | the two sign-off configurations (rail_monitor of kind models, detector_core of kind analog), the copies of the locked limits, and the open list |
-| doc/ | design review table, design notes, crossings, device tables and the layout plot |
+| doc/ | datasheet with its generated tables and plots, design review table, design notes, crossings, model sweeps, device tables and the layout plot |
