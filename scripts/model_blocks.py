@@ -33,42 +33,35 @@ def open_core(netlist_text):
     return opened
 
 
+def core_lines(netlist_text):
+    """The words of each line inside the detector_core subcircuit."""
+    inside = False
+    for line in netlist_text.split("\n"):
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1] == "detector_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside:
+            yield words
+
+
 def mim_lines(netlist_text, node_a="va", node_b="vrail"):
     """MIM capacitors of detector_core between two of its nets, as (width, length) in um."""
     found = []
-    inside = False
-    for line in netlist_text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "detector_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and "cap_mim_m3_1" in line.lower():
-            nodes = {words[1].lower(), words[2].lower()}
-            if nodes == {node_a, node_b}:
-                params = dict(re.findall(r"(\w+)=([^\s]+)", line.lower()))
-                found.append((float(params["w"]), float(params["l"])))
+    for words in core_lines(netlist_text):
+        if any("cap_mim_m3_1" in word for word in words) and {words[1], words[2]} == {node_a, node_b}:
+            params = dict(re.findall(r"(\w+)=([^\s]+)", " ".join(words)))
+            found.append((float(params["w"]), float(params["l"])))
     return found
 
 
 def wire_capacitance(netlist_text, node_a, node_b):
     """Extracted wiring capacitance between two nets of detector_core, in F (zero on a schematic)."""
-    total = 0.0
-    inside = False
-    for line in netlist_text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1].lower() == "detector_core"
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0].lower() == "c" and len(words) >= 4:
-            if {words[1].lower(), words[2].lower()} == {node_a, node_b}:
-                total += spice_number(words[3])
-    return total
+    return sum(spice_number(words[3]) for words in core_lines(netlist_text)
+               if words[0].startswith("c") and len(words) >= 4 and {words[1], words[2]} == {node_a, node_b})
 
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
