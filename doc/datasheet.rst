@@ -129,7 +129,7 @@ The steps at tt are in the trim table above. The step size tracks the process, b
 The ramp and the trigger
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
+A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. The capacitor from ``va`` to the rail works the other way on slow devices, so at ss_cold and 0 C code 111 triggers 23 mV early on its ramp (extracted core against a ramp 1000 times slower, run by hand outside CI). The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
 
 .. include:: generated/ramp_lag.rst
 

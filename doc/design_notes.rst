@@ -98,10 +98,11 @@ Each parameter is then written as a value at 0 C plus a slope in temperature, an
 Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
 
 - **Stage B's lag could not be one capacitance on ``vb``.** At ff and 0 C on 1 V/ms the transistors lag 40 mV (code 000) to 67 mV (code 111) in stage B alone. A ``vb`` large enough for that cannot follow the rail before the trip, so the model released at a 0.53 to 0.56 V rail (error up to 0.40 V). The transistors' mirror carries more current on the ramp (V_SG 0.209 V against 0.199 V at DC at code 000), so the model's mirror gate got capacitance to vss. ``vb`` keeps the capacitance of its ac run (42 fF at tt), and the gate takes the rest.
-- **A lag fitted at codes 0 and 7 and spread by unit count missed the middle codes.** The lag does not grow with the code: at tt and 0 C it is 11, 24 and 11 mV at codes 000, 011 and 111 (extracted, whole monitor, against a ramp 1000 times slower), because stage A's lead from the MIM grows with the stack and stage B's lag with the rail. The error reached -8.9 mV at code 011 at tt and -9.0 mV at ff_hot. Ramps at codes 001, 010 and 100 as well, with a part for each trim pin, brought the worst error to 4.9 mV at tt.
+- **A lag fitted at codes 0 and 7 and spread by unit count missed the middle codes.** The lag does not grow with the code: at tt and 0 C it is 11, 24 and 11 mV at codes 000, 011 and 111 (extracted, whole monitor, against a ramp 1000 times slower), because stage A's lead from the MIM grows with the stack and stage B's lag with the rail. The error reached -8.9 mV at code 011 at tt and -9.0 mV at ff_hot. Ramps at codes 001, 010 and 100 as well, with a part for each trim pin, brought the worst error to 4.9 mV at tt, 5.8 mV at ss_cold and 2.6 mV at ff_hot (sign-off, model_trigger).
 - **The stack's drop from an exponential fit came out 8 mV high at code 111.** Nine devices in series are not one exponential over a wide window. D is now where the stack's current equals MP1's, and s the logarithmic slope there.
 - **The model's DC balance sat 2 to 4 mV above D at code 000.** Its stack current carries the factor 1 - exp(-x / V_T), which is 0.90 at 70 C for a 67 mV drop. The model's D is taken below the measured balance by s ln of that factor.
 - **ngspice stopped with a time step too small at a 1.76 V rail.** MP6's exponential reached 1e20 times its threshold current. The exponentials now level off at e^10.
+- **The model's mirror gate was singular in a sweep.** Where the fitted gate capacitance is zero (ss_cold at 70 C), ngspice stopped at a 1.04 V rail on 0.001 V/ms (make sweeps). The gate keeps 1 fF at least, as the fits' own integration does.
 - **The first stage C current was MP6 against a finisher fully on.** With ``vb`` at the rail the finisher drew 1.2 uA from ``vc``'s source, and the stage B integration ran for minutes. C's current is now MP6's at its switching level (3 nA at tt and 0 C).
 
 Failures met and fixed

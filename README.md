@@ -26,7 +26,7 @@ The core is a cascade of three generalized voltage detectors, after "A Novel and
 
 ## Results
 
-The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge). The model row is open, because the model is not built yet. Open items and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
+The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge). The model row compares the Verilog-A model, fitted at each corner by the model bench from block runs of the extracted core, with the extracted core itself at codes 000 to 111, 0 C and 70 C, on the corner's ramp. Open items and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the
 | output edges on a 0.1 V/ms ramp with 20 mV pp of 10 kHz ripple | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | output excursions above 100 mV between a 0.25 V rail and the release edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 8.5381 | nA | tt | 8.5381 | 8.5381 | met on the schematic |
-| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 |  | V |  |  |  | not measured |
+| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 | 0.005815 | V | ss_cold | 0.002643 | 0.005815 | met on the schematic |
 | largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.048316 | mV | tt | 0.048316 | 0.048316 | met on the schematic |
 | rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.007228 | V | tt | 0 | 0.007228 | met on the schematic |
 | falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.009492 | V | ss_cold | 0.005426 | 0.009492 | met on the schematic |
