@@ -1,6 +1,7 @@
 """Block runs of the detector core that give the Verilog-A model its parameters."""
 
 import math
+import os
 import re
 import subprocess
 import sys
@@ -12,9 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveforms  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT_CELLS = Path(__import__("os").environ.get("PDK_ROOT", "/opt/pdk")) / \
-    "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 CORE_PORTS = "vrail trim2 trim1 trim0 vc vss"
 RAIL_REF_V = 0.8
@@ -111,7 +110,7 @@ def simulate(folder, name, text, timeout=3600):
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
-                          env=__import__("os").environ | {"SPICE_USERINIT_DIR": str(folder)})
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.split("\n")
