@@ -74,13 +74,14 @@ def block_figures(folder, header, netlist, netlist_text, temp, slope):
     for index, code in enumerate(blocks.LAG_CODES):
         va_a, va_b, vc_b = waves[3 * index:3 * index + 3]
         code_fit = stage_a["codes"][code]
-        lag_a = blocks.stack_crossing(rail, va_a, threshold) - fit.dc_trigger(threshold, code_fit["balance"])
+        dc_rail = fit.dc_trigger(threshold, code_fit["balance"])
+        lag_a = blocks.stack_crossing(rail, va_a, threshold) - dc_rail
         release_rail, release_va = blocks.release_crossing(rail, va_b, vc_b)
         lag_b = release_va - threshold(release_rail)
         cap_ground, met_a = fit.fit_stack_capacitance(stage, code_fit["drop"], code_fit["slope"], lag_a, slope_v_per_s)
         cap_node, cap_gate, met_b = fit.fit_stage_b(stage, code_fit["drop"], lag_b, slope_v_per_s, cap_b)
         lags[code] = {"lag_a": lag_a, "lag_b": lag_b, "cap_a": cap_ground, "cap_a_met": met_a, "cap_b": cap_node,
-                      "cap_gate": cap_gate, "cap_b_met": met_b, "rail": fit.dc_trigger(threshold, code_fit["balance"])}
+                      "cap_gate": cap_gate, "cap_b_met": met_b, "rail": dc_rail}
 
     return {"temp": temp, "threshold_c": threshold_c, "stage_b": stage_b, "stage_a": stage_a, "cap_b": cap_b,
             "cap_c": cap_c, "current_c": current_c, "cap_a_rail": cap_a_rail, "lags": lags}

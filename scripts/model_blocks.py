@@ -11,10 +11,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import waveforms  # noqa: E402
+from block_sim import KIT_CELLS, SPICE_INIT  # noqa: E402
 from waveforms import MeasurementError  # noqa: E402
 
-KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 CORE_PORTS = "vrail trim2 trim1 trim0 vc vss"
 RAIL_REF_V = 0.8
 B_RAILS_V = (0.6, 0.85, 1.1)
