@@ -2,13 +2,15 @@
 import argparse
 import sys
 
-from waveforms import MeasurementError, lag_figures, print_figures, read_wrdata, release_figures
+from waveforms import MeasurementError, grid_figures, lag_figures, print_figures, read_wrdata, release_figures
 
 PRINTED = {
     "ramp": ["trigger_v", "reassert_v", "hysteresis_v", "function"],
     "ripple": ["edges", "glitches"],
     "lag": ["rise_v", "fall_v", "trigger_dc_v", "reassert_dc_v", "hysteresis_dc_v"],
+    "grid": ["trigger_v", "reassert_v", "hysteresis_v", "early_v", "trigger_reference_v"],
 }
+SECOND_FILE = {"lag": "slow ramp", "grid": "reference ramp"}
 
 
 def figures_of(path, arguments):
@@ -18,17 +20,18 @@ def figures_of(path, arguments):
 
 def main():
     parser = argparse.ArgumentParser(description="Prints the release figures of one rail ramp: trigger, reassert, hysteresis "
-                                                 "and function (ramp), output edges and release glitches (ripple), or the "
-                                                 "lag of each edge against a slow ramp of the same deck (lag).")
+                                                 "and function (ramp), output edges and release glitches (ripple), the "
+                                                 "lag of each edge against a slow ramp of the same deck (lag), or "
+                                                 "function and the trigger against the grid's slowest ramp (grid).")
     parser.add_argument("bench", choices=sorted(PRINTED))
     parser.add_argument("file", help="wrdata file with a line of names")
-    parser.add_argument("slow_file", nargs="?", help="lag only: the slow ramp's wrdata file")
+    parser.add_argument("slow_file", nargs="?", help="lag and grid only: the slow or reference ramp's wrdata file")
     parser.add_argument("--rail", default="v(rail)")
     parser.add_argument("--out", default="v(rst_n)")
     parser.add_argument("--ramp", default="v(ramp)", help="the source's ramp without ripple")
     arguments = parser.parse_args()
-    if (arguments.bench == "lag") != (arguments.slow_file is not None):
-        parser.error("the slow ramp's file is given with lag, and only with lag")
+    if (arguments.bench in SECOND_FILE) != (arguments.slow_file is not None):
+        parser.error("a second file is given with lag and grid, and only with them")
 
     try:
         figures = figures_of(arguments.file, arguments)
@@ -37,6 +40,11 @@ def main():
             for failure in slow["failures"]:
                 print(f"note: slow ramp: {failure}", file=sys.stderr)
             figures = lag_figures(figures, slow) | {"failures": figures["failures"]}
+        elif arguments.bench == "grid":
+            reference = figures_of(arguments.slow_file, arguments)
+            # function goes out before early_v is taken, so a ramp that never releases still shows its 0
+            print_figures(figures, ["function"])
+            figures = figures | grid_figures(figures, reference)
     except MeasurementError as error:
         sys.exit(f"release_figures: {error}")
 

@@ -202,6 +202,19 @@ def lag_figures(ramp, slow):
     }
 
 
+# GRID
+
+def grid_figures(ramp, reference):
+    """Takes the release figures of a ramp and of the grid's slowest ramp at the same process and temperature.
+
+    early_v is the ramp's trigger less the reference's, so it is negative when the ramp releases first.
+    """
+    for label, figures in (("ramp", ramp), ("reference ramp", reference)):
+        if "trigger_v" not in figures:
+            raise MeasurementError(f"the {label} has no trigger")
+    return {"early_v": ramp["trigger_v"] - reference["trigger_v"], "trigger_reference_v": reference["trigger_v"]}
+
+
 # TRIM
 
 def trim_figures(triggers, target=TRIM_TARGET_V):

@@ -5,7 +5,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from waveforms import MeasurementError, current_figures, lag_figures, read_wrdata, release_figures, trim_figures
+from waveforms import (MeasurementError, current_figures, grid_figures, lag_figures, read_wrdata, release_figures,
+                       trim_figures)
 
 SCRIPTS = Path(__file__).resolve().parent.parent / "scripts"
 STEP = 0.5e-3           # rail volts per sample
@@ -302,6 +303,27 @@ def test_lag_missing(missing, side):
         lag_figures(figures["ramp"], figures["slow"])
 
 
+# GRID
+
+def test_grid_early_release():
+    figures = grid_figures({"trigger_v": 0.717}, {"trigger_v": 0.808})
+    assert figures["early_v"] == pytest.approx(-0.091)
+    assert figures["trigger_reference_v"] == 0.808
+
+
+def test_grid_late_release():
+    figures = grid_figures({"trigger_v": 0.812}, {"trigger_v": 0.806})
+    assert figures["early_v"] == pytest.approx(0.006)
+
+
+@pytest.mark.parametrize("side", ["ramp", "reference"])
+def test_grid_missing(side):
+    figures = {"ramp": {"trigger_v": 0.81}, "reference": {"trigger_v": 0.80}}
+    del figures[side]["trigger_v"]
+    with pytest.raises(MeasurementError):
+        grid_figures(figures["ramp"], figures["reference"])
+
+
 # READERS
 
 def test_ramp_reader(tmp_path):
@@ -372,3 +394,26 @@ def test_lag_reader_fails(tmp_path):
         assert done.returncode != 0 and not figures
     done, figures = run("release_figures.py", "ramp", fast, fast)
     assert done.returncode != 0 and not figures
+
+
+def test_grid_reader(tmp_path):
+    early = ramp_file(tmp_path / "ramp.dat", levels=(0.7543, 0.7103))
+    reference = ramp_file(tmp_path / "reference.dat", levels=(0.8003, 0.7703))
+    done, figures = run("release_figures.py", "grid", early, reference)
+    assert done.returncode == 0
+    assert list(figures) == ["function", "trigger_v", "reassert_v", "hysteresis_v", "early_v", "trigger_reference_v"]
+    assert figures["function"] == "1"
+    assert float(figures["early_v"]) == pytest.approx(-0.046, abs=1e-3)
+    assert float(figures["hysteresis_v"]) == pytest.approx(0.044, abs=1e-3)
+    done, figures = run("release_figures.py", "grid", reference, early)
+    assert float(figures["early_v"]) == pytest.approx(0.046, abs=1e-3)
+
+
+def test_grid_reader_fails(tmp_path):
+    ramp = ramp_file(tmp_path / "ramp.dat")
+    flat = ramp_file(tmp_path / "flat.dat", out=np.zeros(len(triangle())))
+    for arguments in ([ramp], [ramp, tmp_path / "none.dat"], [ramp, flat]):
+        done, figures = run("release_figures.py", "grid", *arguments)
+        assert done.returncode != 0 and "early_v" not in figures
+    done, figures = run("release_figures.py", "grid", flat, ramp)
+    assert done.returncode != 0 and figures == {"function": "0"}
