@@ -149,3 +149,11 @@ Open failures
 - **Temperature stretch.** The untrimmed shift to 70 C is +101 to +114 mV against the stretch row's 80 mV (sim all, tempco). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.27 for the bias leaker, 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 8.5 nA (sim all).
 - **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.
+
+Limited ramp capacitor and the new bias leg (probes, not yet in the core)
+--------------------------------------------------------------------------
+
+These probes ran on copies of the core's netlists and are not yet part of cells/ or the drawing.
+
+- **The limiter's plate rides at the rail on a rising ramp, so the falling edge lags.** With 2.9 x 0.5 um fingers (15 a unit, 8 fixed, 15 in MP1) and the 2.0 pF MIM fed into ``va`` through a limiter of 4 of MP1's fingers at V_GS = 0, sf at 27 C on 0.1 V/ms no longer releases early (trigger 0.799 V) but lags 43.1 mV falling, because ``plate`` must fall about ΔV_A before it drags ``va`` (schematic, lag deck). A standard 0.42/1 um PMOS diode from ``plate`` to ``va`` gave 14.9 mV, and an lvt 1/0.5 um clamp from ``plate`` to vss 11.3 mV with a rising lead of 11.6 mV. ss_cold stayed within 5 mV an edge in every case. Not fixed yet.
+- **The cascode bias leg followed a fast falling rail.** Its lvt leaker at V_GS = 0 carried about 0.5 pA at tt and 0 C against about 17 fF to the rail. A copy of MPr into one standard nfet_01v8 diode of 2/0.5 um carries I_L itself and holds MN1's drain at 146 mV at tt, 108 mV at sf, 128 mV at ss and 0 C and 168 mV at ff and 70 C at code 000's release (block, n_detector_release, schematic). A 4/0.5 um or wider diode leaves MN1 under 4·V_T at sf. No ramp has been run with it yet.
