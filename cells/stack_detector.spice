@@ -1,19 +1,20 @@
 .subckt stack_detector vrail trim2 trim1 trim0 va vss
 
-* Units, fixed segment and MP1 are all made of one 2.9 x 0.7 um finger, so the drops follow
+* Units, fixed segment and MP1 are all made of one 2.9 x 0.5 um finger, so the drops follow
 * the leaker over corners. Each is m separate narrow fingers, not nf, because the model bins
 * on total width and nf would give one wide device with a fifth of the leakage. mult equals
 * m, so each device keeps the mismatch of its whole gate area.
 
 * TRIM GROUPS 1, 2, 4
-* 23 fingers (47 um2) against MP1's 28 give 47.5 to 49.4 mV a unit for va at 0.55 to 0.65 V
-xu1a g1 g1 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu2a g2a g2a g1 g1 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu2b g2 g2 g2a g2a sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu4a g4a g4a g2 g2 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu4b g4b g4b g4a g4a sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu4c g4c g4c g4b g4b sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
-xu4d g4 g4 g4c g4c sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=23 m=23 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+* 15 fingers (22 um2) against MP1's 15. L = 0.5 leaks about twice as much per um2 as L = 0.7,
+* which doubles I_A against the wells that each node carries.
+xu1a g1 g1 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu2a g2a g2a g1 g1 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu2b g2 g2 g2a g2a sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu4a g4a g4a g2 g2 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu4b g4b g4b g4a g4a sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu4c g4c g4c g4b g4b sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+xu4d g4 g4 g4c g4c sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
 
 * BYPASS SWITCHES
 xs1 g1 trim0 vrail vrail sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
@@ -21,20 +22,30 @@ xs2 g2 trim1 g1 g1 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 
 xs4 g4 trim2 g2 g2 sky130_fd_pr__pfet_01v8_lvt w=6 l=1 as=1.74 ad=1.74 ps=12.58 pd=12.58
 
 * FIXED SEGMENT
-* 10 fingers centre code 100 at 0.80 V on stage B's 0.537 V at tt. The trigger rises about
-* 2 mV for each finger taken out near this size.
-xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=10 m=10 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
+* 8 fingers centre code 100 at 0.80 V at tt
+xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=8 m=8 as=0.4205 ad=0.4528 ps=3.19 pd=3.435
 
 * DETECTOR
 xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; only a switch once va follows
-xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.7 mult=28 m=28 as=0.4205 ad=0.4505 ps=3.19 pd=3.418 ; 3.6 nA at 1.8 V, code 100
+xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4505 ps=3.19 pd=3.418 
 
 * RAMP COMPENSATION
-* MIM over the stack, 2.0 pF, sized on the extracted core, whose va carries about 75 fF to vss.
-* It cuts the lag of the stack's well charge and drags va down with a falling rail. Where its
-* current reaches I_A (slow PMOS on a fast ramp) it lifts va with the rail before the stack
-* conducts, so A trips early there.
-xcm va vrail sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* Each stack node's n-well hangs from it to the substrate and charges through the devices
+* above it, so va lags a rising rail and leads a falling one by the ramp's S·C_well. Each MIM
+* below turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a
+* rising rail and takes it out on a falling one. Each path runs through a V_GS = 0 limiter of
+* MP1's own fingers, so it can never carry more than about a quarter of I_A, and va cannot ride
+* up with a fast rail before the stack conducts. Sized on the extracted core.
+xcr r vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
+xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xinl va m m m sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=8 m=8 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
+
+xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
+xfd f f vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; takes the rising rail's current
+xfs vss vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; f sits about 0.3 V below vss on a falling rail
+xfm n vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xfl n va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=8 m=8 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
 
 * FALLING RAIL PULL-DOWN
 * held keeps the rail's recent level on its MIM and follows a falling rail only through the

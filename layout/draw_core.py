@@ -523,8 +523,8 @@ def place_clear(channel, below, above, candidates):
 
 # Nets that a MIM lands on sit next to each other, so one plate spans both buses.
 # pull floats between the falling-rail events, so its bus sits beside vss, away from va and held.
-STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "held", "vss",
-              "pull", "nf", "g4", "g4c"]
+STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "f", "vrail", "va", "held", "vss",
+              "r", "pull", "m", "n", "nf", "g4", "g4c"]
 CORE_NETS = ["vb", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail"]
 UNIT_SPACE = WELL_SPACE + 0.3
 STACK = "stack_detector"
@@ -585,6 +585,17 @@ def draw(devices):
             # MP1's well is va, so each row keeps a well of its own to cut va's capacitance to vss
             rowsets.append(unit(x, y, name, rows, one_well=(name != "xmp1")))
             x = rowsets[-1].end + UNIT_SPACE
+
+        # RAMP COMPENSATION
+        # The limiters take wells of their own, the mirrors sit beside them.
+        for name in ("xinl", "xfl"):
+            rowsets.append(unit(x, y, name, 1))
+            x = rowsets[-1].end + UNIT_SPACE
+        rowsets.append(RowSet(lay, x, y, [[single(STACK, "xinr")], [single(STACK, "xinm")]], pmos=True, lvt=False,
+                              body="vrail"))
+        x = rowsets[-1].end + UNIT_SPACE
+        rowsets.append(RowSet(lay, x, y, [([single(STACK, name), "tap"], False) for name in ("xfd", "xfs", "xfm")],
+                              pmos=False, lvt=False, body="vss"))
         lay = saved
         return rowsets
 
@@ -704,14 +715,15 @@ def draw(devices):
     # CAPACITORS
     # The ramp and hold capacitors sit over the stack and land on its channel. The core's two
     # sit over the leaker, clear of vb and vc at the right.
-    ramp = devices[(STACK, "xcm")]
-    top_net, bottom_net = ramp["nodes"]
-    x0 = 4.0
-    y0 = (channel_stack.y[top_net] + channel_stack.y[bottom_net]) / 2 - ramp["l"] / 2
-    top_x, bottom_x = lay.mim(x0, y0, ramp["w"], ramp["l"], channel_stack.y[top_net], channel_stack.y[bottom_net])
-    channel_stack.reach(top_net, top_x)
-    channel_stack.reach(bottom_net, bottom_x)
-    x_next = top_x + 2.0
+    x_next = 4.0
+    for name in ("xcr", "xcf"):
+        ramp = devices[(STACK, name)]
+        top_net, bottom_net = ramp["nodes"]
+        y0 = (channel_stack.y[top_net] + channel_stack.y[bottom_net]) / 2 - ramp["l"] / 2
+        top_x, bottom_x = lay.mim(x_next, y0, ramp["w"], ramp["l"], channel_stack.y[top_net], channel_stack.y[bottom_net])
+        channel_stack.reach(top_net, top_x)
+        channel_stack.reach(bottom_net, bottom_x)
+        x_next = top_x + 2.0
     for cell, name, channel in ((STACK, "xcap_hold", channel_stack), (LEAKER, "xcbias", core_channel),
                                 (LEAKER, "xchold", core_channel)):
         capacitor = devices[(cell, name)]
