@@ -10,12 +10,10 @@ xmn1 d1 vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=110 m=110 as=1.4
 xmnc g bias d1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 as=5.8 ad=5.8 ps=40.58 pd=40.58 ; wide for a low V_GS
 
 * CASCODE BIAS
-* The leaker sits at V_GS = 0 over two diodes of its own flavour, so the bias tracks MN1.
-* The MIM capacitor holds bias against the leaker's overlap to the rail on a falling ramp.
-xmnb vrail bias bias vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=4 m=4 as=2.9 ad=2.9 ps=20.58 pd=20.58
-xmd1 bias bias mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xmd2 mid mid vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=8 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
-xcbias bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* A copy of MPr carries I_L into one standard diode, so the bias follows the mirror and not
+* the rail. A 4/0.5 um or wider diode leaves MN1's drain under 4 V_T at sf.
+xmpb bias g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xmdb bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * MIRROR
 * MPo is five copies of MPr, so K = 5. At W = 1 and L = 16 MPr needed 0.52 V at sf and
@@ -45,7 +43,9 @@ xmprep ready g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 p
 xmnrep ready vss vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 mult=6 m=6 as=1.45 ad=1.45 ps=10.29 pd=10.29
 xmpup hold vrail vrail vrail sky130_fd_pr__pfet_01v8_lvt w=1 l=2 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xmndown hold ready vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* The MIM is 10 x 10 um because the drawn wiring on hold divides its coupling. At 7 x 7 um hold
+* reached only 0.28 V at a 0.35 V rail at tt and 0 C on 1 V/ms, and MHold lost to MP6.
+xchold hold vrail sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmhold vc hold vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 as=0.58 ad=0.58 ps=4.58 pd=4.58 ; lvt, since a standard device at a 0.3 V hold lost to MP6 at ss 0 C
 xmkick vrail hold bias vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xmpre g hold vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -525,11 +525,12 @@ def place_clear(channel, below, above, candidates):
 # pull floats between the falling-rail events, so its bus sits beside vss, away from va and held.
 STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "vrail", "va", "held", "vss",
               "pull", "nf", "g4", "g4c"]
-CORE_NETS = ["vb", "ready", "d1", "mid", "x", "h", "bias", "vss", "vc", "g", "hold", "vrail"]
+# hold is the outer bus beside vrail, so its MIM is divided by as little as possible
+CORE_NETS = ["vb", "ready", "d1", "x", "h", "bias", "vss", "vc", "g", "vrail", "hold"]
 UNIT_SPACE = WELL_SPACE + 0.3
 STACK = "stack_detector"
 LEAKER = "n_detector"
-QUIET = {"vb"}  # columns with an empty pitch each side, to cut vb's coupling
+QUIET = {"vb", "bias"}  # columns with an empty pitch each side, to cut the coupling of vb and the cascode bias
 RESTORING = "restoring_detector"
 
 
@@ -609,7 +610,6 @@ def draw(devices):
         leaker_rows.append([device(devices, LEAKER, "xmn1", count // 2), "tap",
                             device(devices, LEAKER, "xmn1", count - count // 2), "tap"])
     leaker_rows[0] += [single(LEAKER, "xmnc", parts=2)]
-    leaker_rows[1] += [single(LEAKER, "xmnb")]
     leaker_rows[2] += [single(LEAKER, "xmnrep")]
     leaker_set = RowSet(lay, x, y, leaker_rows, pmos=False, lvt=True, body="vss", downward=False)
     x = leaker_set.end + 1.0
@@ -620,11 +620,12 @@ def draw(devices):
         raise SystemExit("draw_core: xmn2 and xmh must match to share their diffusion")
     pair = {"strips": ["x", "x", "h", "x", "vb", "x", "x"], "gates": ["x", "va", "va", "va", "va", "x"],
             "w": mn2["w"] / 2, "l": mn2["l"]}
+    # The holder's rows sit just below the pair, so hold's column up to the channel stays short.
     matched_rows = [
-        ([single(LEAKER, name) for name in ("xmd1", "xmd2", "xmhold", "xmkick", "xmpre")]
-         + ["tap"], True),
-        ([single(LEAKER, "xmndown"), "tap"], False),
         ([device(devices, LEAKER, "xmn3", parts=6), "tap"], True),
+        ([single(LEAKER, name) for name in ("xmhold", "xmkick", "xmpre")]
+         + ["tap"], True),
+        ([single(LEAKER, "xmndown"), single(LEAKER, "xmdb"), "tap"], False),
         (["tap", pair, flipped(single(LEAKER, "xsh")), single(RESTORING, "xmnf"), "tap"], False),
     ]
     matched_set = RowSet(lay, x, y, matched_rows, pmos=False, lvt=True, body="vss", downward=False)
@@ -637,9 +638,10 @@ def draw(devices):
     lay.via1(tie_x, core_channel.y["vss"])
 
     # CORE, UPPER BAND: MIRROR, MP6 AND MPUP IN ONE WELL, MP5 IN ITS OWN
-    # The mirror's fingers are one gate each: MPo has five with drain vb, MPr and the replica one each.
+    # The mirror's fingers are one gate each: MPo has five with drain vb, MPr, the replica
+    # and the bias copy one each.
     mirror = devices[(LEAKER, "xmpr")]
-    for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmprep"):
+    for name in ("xmpo1", "xmpo2", "xmpo3", "xmpo4", "xmpo5", "xmprep", "xmpb"):
         if (devices[(LEAKER, name)]["w"], devices[(LEAKER, name)]["l"]) != (mirror["w"], mirror["l"]):
             raise SystemExit(f"draw_core: {name} is not sized as xmpr, so it cannot share the mirror rows")
 
@@ -650,7 +652,7 @@ def draw(devices):
     mirror_rows = [
         [run(["vrail", "vb", "vrail"], ["g", "g"]), single(RESTORING, "xmp6")],
         [run(["vrail", "vb", "vrail"], ["g", "g"])],
-        [run(["vrail", "vb"], ["g"])],
+        [run(["vrail", "vb"], ["g"]), single(LEAKER, "xmpb")],
         [run(["ready", "vrail", "g", "g"], ["g", "g", "g"]), single(LEAKER, "xmpup")],
     ]
 
@@ -702,8 +704,9 @@ def draw(devices):
     lay.via2(gate_x - 1.0, va_top)
 
     # CAPACITORS
-    # The ramp and hold capacitors sit over the stack and land on its channel. The core's two
-    # sit over the leaker, clear of vb and vc at the right.
+    # The ramp and hold capacitors sit over the stack and land on its channel. The holder's
+    # sits at the right end of the core channel, just past the mirror's hold column, so hold
+    # keeps a short bus.
     ramp = devices[(STACK, "xcm")]
     top_net, bottom_net = ramp["nodes"]
     x0 = 4.0
@@ -712,15 +715,14 @@ def draw(devices):
     channel_stack.reach(top_net, top_x)
     channel_stack.reach(bottom_net, bottom_x)
     x_next = top_x + 2.0
-    for cell, name, channel in ((STACK, "xcap_hold", channel_stack), (LEAKER, "xcbias", core_channel),
-                                (LEAKER, "xchold", core_channel)):
+    for cell, name, channel in ((STACK, "xcap_hold", channel_stack), (LEAKER, "xchold", core_channel)):
         capacitor = devices[(cell, name)]
         top_net, bottom_net = capacitor["nodes"]
         low, high = sorted((channel.y[top_net], channel.y[bottom_net]))
         if high - low > capacitor["l"] - 1.0:
             raise SystemExit(f"draw_core: {name} is too short to reach both of its buses")
-        if name == "xcbias":
-            x_next = 5.0
+        if name == "xchold":
+            x_next = mirror_rowset.column_x["hold"] + TRACK_PITCH - capacitor["w"] - 2.0
         y0 = (low + high) / 2 - capacitor["l"] / 2
         top_x, bottom_x = lay.mim(x_next, y0, capacitor["w"], capacitor["l"], channel.y[top_net], channel.y[bottom_net])
         channel.reach(top_net, top_x)

@@ -45,7 +45,7 @@ let vds_mn1 = v(xb.d1)
 let vsg_mpr = v(rail) - v(xb.g)
 let vds_mnc = v(xb.g) - v(xb.d1)
 let i_leaker = @m.xb.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
-let i_bias = @m.xb.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_bias = @m.xb.xmdb.msky130_fd_pr__nfet_01v8[id]
 let v_bias = v(xb.bias)
 echo "release_rail = $release"
 print vds_mn1 vsg_mpr vds_mnc i_leaker i_bias v_bias
