@@ -27,21 +27,21 @@ xf1 nf nf g4 g4 sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=8 m=8 as=0.4205 ad=
 
 * DETECTOR
 xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; only a switch once va follows
-xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4505 ps=3.19 pd=3.418 
+xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
 
 * RAMP COMPENSATION
 * Each stack node's n-well hangs from it to the substrate and charges through the devices
-* above it, so va lags a rising rail and leads a falling one by the ramp's S·C_well. Each MIM
+* above it, so va lags a rising rail and stays up on a falling one by about S·C_well. Each MIM
 * below turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a
-* rising rail and takes it out on a falling one. Each path runs through a V_GS = 0 limiter of
-* MP1's own fingers, so it can never carry more than about a quarter of I_A, and va cannot ride
-* up with a fast rail before the stack conducts. Sized on the extracted core.
-xcr r vss sky130_fd_pr__cap_mim_m3_1 w=18.7 l=18.7
+* rising rail (0.55 pF) and takes it out on a falling one (0.65 pF). Each path runs through a
+* V_GS = 0 limiter of MP1's own fingers (6 and 8 of its 15), so va cannot ride up with a fast
+* rail before the stack conducts. Sized on the extracted core at sf and ss_cold.
+xcr r vss sky130_fd_pr__cap_mim_m3_1 w=16.6 l=16.6
 xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
 xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xinl va m m m sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=8 m=8 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
+xinl va m m m sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=6 m=6 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
 
-xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=20.0 l=20.0
+xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0
 xfd f f vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; takes the rising rail's current
 xfs vss vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; f sits about 0.3 V below vss on a falling rail
 xfm n vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
