@@ -35,7 +35,8 @@ xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205
 * below turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a
 * rising rail (0.4 pF) and takes it out on a falling one (0.65 pF). Each path runs through a
 * V_GS = 0 limiter of MP1's own fingers (6 and 8 of its 15), so va cannot ride up with a fast
-* rail before the stack conducts. Sized on the extracted core at sf and ss_cold, and at sf, 70 C on 1 V/ms, where 0.55 pF led by 12 mV.
+* rail before the stack conducts. Sized on the extracted core at sf and ss_cold, and at sf,
+* 70 C on 1 V/ms, where 0.55 pF on the rising side led by 12 mV.
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
 xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
