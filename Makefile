@@ -29,8 +29,8 @@ blocks:
 		grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.out; \
 	done
 
-# crossings outside CI, recorded in doc/crossings.rst with their failures
-JOBS ?= 2
+# the grid of 45 pairings outside CI, recorded in doc/crossings.rst with its misses
+JOBS ?= 6
 crossings: layout
 	signoff extract signoff/detector_core.toml
 	$(PYTHON) scripts/crossings.py -j $(JOBS) --core build/extracted/detector_core.spice

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Runs the shortest bench of each block once at the crossings outside CI and writes doc/crossings.rst."""
+"""Runs the monitor over the grid of processes, temperatures and rail slopes and writes doc/crossings.rst."""
 
 import argparse
 import re
+import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
+from itertools import product
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import block_sim  # noqa: E402
@@ -15,34 +18,61 @@ import waveforms  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 LAG_DECK = ROOT / "benches" / "lag.sp"
 BLOCK_DECKS = sorted((ROOT / "benches" / "blocks").glob("*.sp"))
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (0, 27, 70)
+SLOPES = (0.01, 0.1, 1.0)     # V/ms
+REFERENCE_SLOPE = 0.01        # early is measured from this ramp's trigger
+BLOCK_SLOPE = 0.1
+TRIM_TEMP = 27
+
 TRIM_WINDOW_V = (0.75, 0.85)
 HYSTERESIS_WINDOW_V = (0.02, 0.06)
 LAG_MAX_V = 0.010
+EARLY_MAX_V = 0.010
 FALLING_PROBE_V = 0.5
 
-# name, process, temperature, slope in V/ms, and whether the rows are judged there or only recorded
-CROSSINGS = [
-    ("ss_0c_fast", "ss", 0, 1.0, False),
-    ("ss_0c_slow", "ss", 0, 0.01, True),
-    ("ss_70c_fast", "ss", 70, 1.0, True),
-    ("ss_70c_slow", "ss", 70, 0.01, True),
-    ("ff_0c_fast", "ff", 0, 1.0, True),
-    ("ff_0c_slow", "ff", 0, 0.01, True),
-    ("sf_27c", "sf", 27, 0.1, True),
-    ("fs_27c", "fs", 27, 0.1, True),
-]
-
-# inner nets of the monitor written beside the output on the crossing's ramp; an extracted core is flat,
+# inner nets of the monitor written beside the output on the pairing's ramp; an extracted core is flat,
 # so stage B's mirror gate is xb_g there
 PROBES = {"va": "v(xdut.xcore.va)", "vb": "v(xdut.xcore.vb)", "vc": "v(xdut.vc)", "gate": "v(xdut.xcore.xb.g)"}
 EXTRACTED_PROBES = PROBES | {"gate": "v(xdut.xcore.xb_g)"}
 
+# A figure ends its line or goes on with meas's "at=" or an AC value's imaginary part, so ngspice's
+# "Stack = 0 bytes." is not read as one.
+PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s*$|,|\s+[a-z]+\s*=)", re.I)
+
+
+# GRID
+
+class Pairing(NamedTuple):
+    process: str
+    temp: int
+    slope: float
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp}c_{self.slope:g}".replace(".", "p")
+
+    @property
+    def title(self):
+        return f"{self.process}, {self.temp} C, {self.slope:g} V/ms"
+
+    @property
+    def judged(self):
+        """Whether hysteresis, lag and trim reach are judged; function and early are judged everywhere."""
+        return not (self.slope == max(SLOPES) and self.temp == min(TEMPERATURES))
+
+    @property
+    def reference(self):
+        return Pairing(self.process, self.temp, REFERENCE_SLOPE)
+
+
+GRID = [Pairing(*values) for values in product(PROCESSES, TEMPERATURES, SLOPES)]
+BY_NAME = {pairing.name: pairing for pairing in GRID}
+
 
 def probes(core):
     return EXTRACTED_PROBES if core else PROBES
-
-
-PRINTED = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.I)
 
 
 # RUNS
@@ -73,8 +103,8 @@ def probed_deck(folder, core):
     return path
 
 
-def run_monitor(process, temp, slope, folder, core):
-    block_sim.run(probed_deck(folder, core), folder, process, temp, params=[("slope", slope)])
+def run_monitor(pairing, folder, core):
+    block_sim.run(probed_deck(folder, core), folder, pairing.process, pairing.temp, params=[("slope", pairing.slope)])
     columns = ["v(ramp)", "v(rail)", "v(rst_n)", *probes(core).values()]
     ramp, rail, out, va, _, _, gate = waveforms.read_wrdata(folder / "lag_ramp.dat", columns)
     figures = waveforms.release_figures(rail, out, ramp)
@@ -92,60 +122,119 @@ def run_monitor(process, temp, slope, folder, core):
     return result
 
 
+def trim_result(triggers):
+    """Trim figures from the triggers of codes 000 to 111, None where a code did not release."""
+    released = {code: value for code, value in enumerate(triggers) if value is not None}
+    result = {"triggers": list(triggers), "silent": [code for code, value in enumerate(triggers) if value is None]}
+    if len(released) == waveforms.TRIM_CODES:
+        figures = waveforms.trim_figures(triggers)
+        result |= {"trimmed_v": figures["trimmed_v"], "code": figures["code"]}
+    elif released:
+        code = min(released, key=lambda code: abs(released[code] - waveforms.TRIM_TARGET_V))
+        result |= {"trimmed_v": released[code], "code": code}
+    return result
+
+
 def run_trim(process, slope, folder, core):
-    runs = [(f"{code:03b}", ramp_runs.code_bits(code)) for code in range(8)]
-    ramp_runs.simulate(folder, "trim", ramp_runs.deck({"slope": slope}, runs, temp=27, process=process, core=core))
-    triggers = [ramp_runs.trigger(folder, label) for label, _ in runs]
-    if any(value is None for value in triggers):
-        missing = [label for (label, _), value in zip(runs, triggers) if value is None]
-        raise waveforms.MeasurementError(f"no release at codes {' '.join(missing)}")
-    figures = waveforms.trim_figures(triggers)
-    return {"trimmed_v": figures["trimmed_v"], "code": figures["code"], "triggers": triggers}
+    runs = [(f"{code:03b}", ramp_runs.code_bits(code)) for code in range(waveforms.TRIM_CODES)]
+    ramp_runs.simulate(folder, "trim", ramp_runs.deck({"slope": slope}, runs, temp=TRIM_TEMP, process=process, core=core))
+    return trim_result([ramp_runs.trigger(folder, label) for label, _ in runs])
 
 
-def run_block(deck, process, temp, slope, folder):
-    return printed_figures(block_sim.run(deck, folder, process, temp, params=[("slope", slope)]))
+def run_block(deck, process, temp, folder):
+    figures = printed_figures(block_sim.run(deck, folder, process, temp, params=[("slope", BLOCK_SLOPE)]))
+    if not figures:
+        raise waveforms.MeasurementError(f"{deck.name} printed no figure; see {folder / 'run.log'}")
+    return figures
 
 
 def job(task):
-    """One simulation of one crossing; a failure is returned as text, since a crossing's failures are recorded."""
-    kind, crossing, deck, folder, core = task
-    name, process, temp, slope, _ = crossing
+    """One simulation; a failure comes back as text under 'error', so the other runs still finish."""
+    kind, key, folder, core = task
     try:
         if kind == "monitor":
-            return task, run_monitor(process, temp, slope, folder, core)
+            return task, run_monitor(key, folder, core)
         if kind == "trim":
-            return task, run_trim(process, slope, folder, core)
-        return task, run_block(deck, process, temp, slope, folder)
-    except (waveforms.MeasurementError, SystemExit, OSError) as error:
-        return task, {"error": str(error) or type(error).__name__}
+            return task, run_trim(*key, folder, core)
+        return task, run_block(*key, folder)
+    except SystemExit as error:
+        return task, {"error": str(error.code)}
+    except subprocess.TimeoutExpired as error:
+        return task, {"error": f"ngspice ran out of time after {error.timeout:g} s"}
+    except Exception as error:  # noqa: BLE001
+        return task, {"error": f"{type(error).__name__}: {error}"}
 
 
 # JUDGING
 
-def misses(crossing, monitor, trim):
-    """The reasons why a crossing fails, as short sentences."""
-    name, process, temp, slope, judged = crossing
-    found = []
+def early(monitor, reference):
+    """The trigger less the reference ramp's trigger at the same process and temperature, negative when early."""
+    if "error" in reference:
+        raise waveforms.MeasurementError(f"the {REFERENCE_SLOPE:g} V/ms ramp did not run")
+    return waveforms.grid_figures(monitor, reference)["early_v"]
+
+
+def checks(pairing, monitor, reference, trim):
+    """The pairing's failures as (judged, reason); a reason that is not judged is only recorded."""
     if "error" in monitor:
-        return [f"the ramp did not run: {monitor['error']}"]
+        return [(True, f"the ramp did not run: {monitor['error']}")]
+    found = []
+    judged = pairing.judged
+
+    # function and early, everywhere
     if monitor.get("function") != 1:
-        found.append("function is 0: " + "; ".join(monitor.get("failures", [])))
+        found.append((True, "function is 0: " + "; ".join(monitor.get("failures", []))))
+    try:
+        value = early(monitor, reference)
+        if value < -EARLY_MAX_V:
+            found.append((True, f"releases {-1e3 * value:.1f} mV before the trigger on the {REFERENCE_SLOPE:g} V/ms ramp"))
+    except waveforms.MeasurementError as error:
+        found.append((True, f"early not measured: {error}"))
+
+    # hysteresis and lags
+    hysteresis = monitor.get("hysteresis_v")
+    if hysteresis is None:
+        found.append((judged, "hysteresis not measured: the ramp has no trigger or reassert"))
+    elif not HYSTERESIS_WINDOW_V[0] <= hysteresis <= HYSTERESIS_WINDOW_V[1]:
+        found.append((judged, f"hysteresis {1e3 * hysteresis:.1f} mV is outside 20 to 60 mV"))
+    for edge in ("rise", "fall"):
+        lag = monitor.get(f"{edge}_v")
+        if lag is None:
+            found.append((judged, f"{edge} lag not measured: the ramp or the slow ramp has no trigger or reassert"))
+        elif abs(lag) > LAG_MAX_V:
+            found.append((judged, f"{edge} lag {1e3 * lag:.1f} mV is beyond +-10 mV"))
+
+    # trim reach at 27 C on this slope
     if "error" in trim:
-        found.append(f"the trim sweep at 27 C did not run: {trim['error']}")
+        found.append((judged, f"the trim sweep at {TRIM_TEMP} C did not run: {trim['error']}"))
+    elif "trimmed_v" not in trim:
+        found.append((judged, f"no code releases in the trim sweep at {TRIM_TEMP} C"))
     elif not TRIM_WINDOW_V[0] <= trim["trimmed_v"] <= TRIM_WINDOW_V[1]:
-        found.append(f"no code reaches 0.80 V +- 50 mV at 27 C (nearest {trim['trimmed_v']:.3f} V at code {trim['code']:03b})")
-    if judged:
-        hysteresis = monitor.get("hysteresis_v")
-        if hysteresis is not None and not HYSTERESIS_WINDOW_V[0] <= hysteresis <= HYSTERESIS_WINDOW_V[1]:
-            found.append(f"hysteresis {1e3 * hysteresis:.1f} mV is outside 20 to 60 mV")
-        for edge in ("rise", "fall"):
-            lag = monitor.get(f"{edge}_v")
-            if lag is None:
-                found.append(f"{edge} lag not measured: the ramp or the slow ramp has no trigger or reassert")
-            elif lag > LAG_MAX_V:
-                found.append(f"{edge} lag {1e3 * lag:.1f} mV is over 10 mV")
+        found.append((judged, f"no code reaches 0.80 V +- 50 mV at {TRIM_TEMP} C "
+                              f"(nearest {trim['trimmed_v']:.3f} V at code {trim['code']:03b})"))
     return found
+
+
+def misses(pairing, monitor, reference, trim):
+    return [reason for judged, reason in checks(pairing, monitor, reference, trim) if judged]
+
+
+def run_errors(results, references):
+    """Every run that failed, as (where, message), the reference runs outside the selection included."""
+    errors = []
+    shown = {pairing for pairing, *_ in results}
+    for pairing, monitor, _, trim, blocks in results:
+        if "error" in monitor:
+            errors.append((f"{pairing.title}, lag bench", monitor["error"]))
+        if "error" in trim:
+            errors.append((f"{pairing.process}, {pairing.slope:g} V/ms, trim sweep at {TRIM_TEMP} C", trim["error"]))
+        for deck, figures in blocks.items():
+            if "error" in figures:
+                errors.append((f"{pairing.process}, {pairing.temp} C, block bench {deck}", figures["error"]))
+    for pairing, monitor in references.items():
+        if pairing not in shown and "error" in monitor:
+            errors.append((f"{pairing.title}, lag bench (reference)", monitor["error"]))
+    return list(dict.fromkeys(errors))
 
 
 # REPORT
@@ -158,19 +247,49 @@ def volts(value):
     return "" if value is None else f"{value:.3f}"
 
 
-def report(results, core):
-    netlist = ("the detector core extracted from its layout (``signoff extract``) and the output buffer's schematic"
+def trim_text(trim):
+    if "error" in trim:
+        return "error"
+    if "trimmed_v" not in trim:
+        return "no release"
+    return f"{trim['trimmed_v']:.3f} ({trim['code']:03b})"
+
+
+def early_text(monitor, reference):
+    try:
+        return millivolts(early(monitor, reference))
+    except waveforms.MeasurementError:
+        return ""
+
+
+def report(results, references, core):
+    netlist = ("the detector core extracted from its layout (``signoff extract``) with the output buffer's schematic"
                if core else "the schematic with estimated loads")
+    recorded = [pairing for pairing in GRID if not pairing.judged]
     lines = [
         "Crossings",
         "=========",
         "",
-        "This page is written by ``make crossings`` (scripts/crossings.py), which runs the lag bench (code 100, the",
-        "crossing's ramp and one 1000 times slower) and the trim sweep of the eight codes at 27 C on the crossing's",
-        f"ramp on {netlist}, and each block bench in benches/blocks/ once on the blocks' schematics.",
-        "A crossing fails when ``function`` is 0, when no trim code brings the trigger to 0.80 V +- 50 mV at 27 C, or,",
-        "except at ss and 0 C on the 1 V/ms ramp, where lag and hysteresis are only recorded, when the hysteresis",
-        "leaves 20 to 60 mV or an edge lags more than 10 mV.",
+        f"The monitor is run at every pairing of the five processes ({', '.join(PROCESSES)}, passives nominal),",
+        f"{', '.join(str(temp) for temp in TEMPERATURES)} C and {', '.join(f'{slope:g}' for slope in SLOPES)} V/ms,"
+        f" {len(GRID)} in all, on {netlist}.",
+        "At each pairing the lag bench runs code 100 on the pairing's ramp and on one 1000 times slower.",
+        f"The trim sweep of the eight codes runs at {TRIM_TEMP} C once for each process and slope, and its result is",
+        "shown at the three temperatures of that process and slope.",
+        f"The block benches run on the blocks' schematics once for each process and temperature, on the {BLOCK_SLOPE:g} V/ms",
+        "ramp, and their figures are listed under that pairing.",
+        "",
+        "We judge the rows as follows:",
+        "",
+        "- ``function`` and early are judged at all 45 pairings. Early is the trigger less the trigger on the",
+        f"  {REFERENCE_SLOPE:g} V/ms ramp at the same process and temperature, and a release more than 10 mV early is a",
+        "  miss. A late release only delays the start.",
+        "- The hysteresis (20 to 60 mV), the rising and falling lag (within +-10 mV) and the trim reach (a code within",
+        f"  0.80 V +- 50 mV at {TRIM_TEMP} C) are judged on 0.01 and 0.1 V/ms at 0, 27 and 70 C and on 1 V/ms at 27 and 70 C.",
+        f"  On 1 V/ms at 0 C ({len(recorded)} pairings) they are recorded only.",
+        "- The rising lag is the trigger less the slow ramp's trigger, and the falling lag the slow ramp's reassert",
+        "  level less the ramp's.",
+        "- A run that fails is an error and never a pass.",
         "",
         "Summary",
         "-------",
@@ -178,83 +297,140 @@ def report(results, core):
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Crossing",
+        "   * - Pairing",
         "     - Trigger (V)",
         "     - Reassert (V)",
         "     - Hysteresis (mV)",
         "     - Lag up / down (mV)",
         "     - Function",
-        "     - Trimmed at 27 C (V, code)",
+        "     - Early (mV)",
+        f"     - Trimmed at {TRIM_TEMP} C (V, code)",
+        "     - Judged",
         "     - Result",
     ]
     details = []
-    for crossing, monitor, trim, blocks in results:
-        name, process, temp, slope, judged = crossing
-        found = misses(crossing, monitor, trim)
-        trimmed = "" if "error" in trim else f"{trim['trimmed_v']:.3f} ({trim['code']:03b})"
+    judged_misses = []
+    for pairing, monitor, reference, trim, blocks in results:
+        found = checks(pairing, monitor, reference, trim)
+        missed = [reason for judged, reason in found if judged]
+        judged_misses += [(pairing, reason) for reason in missed]
+        errored = "error" in monitor or "error" in trim or any("error" in figures for figures in blocks.values())
+        result = "error" if errored else "misses" if missed else "passes"
         lag = ""
         if "rise_v" in monitor:
             lag = f"{millivolts(monitor['rise_v'])} / {millivolts(monitor['fall_v'])}"
         lines += [
-            f"   * - {process}, {temp} C, {slope:g} V/ms",
+            f"   * - {pairing.title}",
             f"     - {volts(monitor.get('trigger_v'))}",
             f"     - {volts(monitor.get('reassert_v'))}",
             f"     - {millivolts(monitor.get('hysteresis_v'))}",
             f"     - {lag}",
             f"     - {monitor.get('function', '')}",
-            f"     - {trimmed}",
-            f"     - {'fails' if found else 'passes'}",
+            f"     - {early_text(monitor, reference)}",
+            f"     - {trim_text(trim)}",
+            f"     - {'all' if pairing.judged else 'function, early'}",
+            f"     - {result}",
         ]
-        title = f"{process}, {temp} C, {slope:g} V/ms"
-        details += [title, "-" * len(title), ""]
-        details += [f"- {reason}" for reason in found] or ["- No miss."]
+
+        details += [pairing.title, "-" * len(pairing.title), ""]
+        details += [f"- Miss: {reason}." for reason in missed] or ["- No judged miss."]
+        details += [f"- Recorded, not judged: {reason}." for judged, reason in found if not judged]
+        if "trigger_v" in reference:
+            details.append(f"- The trigger on the {REFERENCE_SLOPE:g} V/ms ramp is {reference['trigger_v']:.3f} V.")
+        if "trigger_dc_v" in monitor:
+            details.append(f"- The slow ramp triggers at {monitor['trigger_dc_v']:.3f} V and reasserts at "
+                           f"{monitor['reassert_dc_v']:.3f} V.")
         if "mirror_vsg_v" in monitor:
             details.append(f"- The mirror's V_SG is {monitor['mirror_vsg_v']:.3f} V at the trigger.")
         if "va_falling_v" in monitor:
             details.append(f"- ``va`` is {monitor['va_falling_v']:.3f} V as the falling rail passes {FALLING_PROBE_V} V.")
         if "triggers" in trim:
-            details.append("- Triggers at 27 C, codes 000 to 111 (V): " + ", ".join(f"{value:.3f}" for value in trim["triggers"]) + ".")
+            shown = ", ".join("none" if value is None else f"{value:.3f}" for value in trim["triggers"])
+            details.append(f"- Triggers at {TRIM_TEMP} C, codes 000 to 111 (V): {shown}.")
         for deck, figures in blocks.items():
             if "error" in figures:
                 details.append(f"- Block bench {deck} did not run: {figures['error']}")
             else:
                 shown = ", ".join(f"{key} = {value:.4g}" for key, value in figures.items())
-                details.append(f"- Block bench {deck}: {shown}.")
+                details.append(f"- Block bench {deck} ({BLOCK_SLOPE:g} V/ms): {shown}.")
         details.append("")
-    return "\n".join(lines + [""] + details)
+
+    ending = ["Judged misses", "-------------", ""]
+    ending += [f"- {pairing.title}: {reason}." for pairing, reason in judged_misses] or ["No judged miss."]
+    errors = run_errors(results, references)
+    if errors:
+        ending += ["", "Runs that failed", "----------------", ""]
+        ending += [f"- {where}: {message}" for where, message in errors]
+    return "\n".join(lines + [""] + details + ending + [""])
 
 
-def main():
+# MAIN
+
+def selected(names):
+    if not names:
+        return list(GRID)
+    unknown = [name for name in names if name not in BY_NAME]
+    if unknown:
+        sys.exit(f"crossings: no pairing named {' '.join(unknown)} (names are like tt_0c_1, ss_27c_0p1, ff_70c_0p01)")
+    return [pairing for pairing in GRID if pairing.name in names]
+
+
+def tasks(pairings, base, core):
+    """Trim sweeps first, since they are the longest runs, then the lag benches and the block benches."""
+    monitors = list(dict.fromkeys([*pairings, *(pairing.reference for pairing in pairings)]))
+    trims = list(dict.fromkeys((pairing.process, pairing.slope) for pairing in pairings))
+    blocks = [(pairing.process, pairing.temp) for pairing in pairings if pairing.slope == BLOCK_SLOPE]
+    found = [("trim", key, base / "trim" / f"{key[0]}_{key[1]:g}".replace(".", "p"), core) for key in trims]
+    found += [("monitor", pairing, base / "monitor" / pairing.name, core) for pairing in monitors]
+    for process, temp in blocks:
+        found += [("block", (deck, process, temp), base / "blocks" / f"{process}_{temp}c" / deck.stem, None) for deck in BLOCK_DECKS]
+    return found
+
+
+def gather(pairings, done):
+    """Results by pairing as (pairing, monitor, reference, trim, blocks), and the reference runs by pairing."""
+    monitors = {key: figures for (kind, key, *_), figures in done if kind == "monitor"}
+    trims = {key: figures for (kind, key, *_), figures in done if kind == "trim"}
+    blocks = {key: figures for (kind, key, *_), figures in done if kind == "block"}
+    results = []
+    for pairing in pairings:
+        shown = {}
+        if pairing.slope == BLOCK_SLOPE:
+            shown = {deck.stem: blocks[(deck, pairing.process, pairing.temp)] for deck in BLOCK_DECKS}
+        results.append((pairing, monitors[pairing], monitors[pairing.reference], trims[(pairing.process, pairing.slope)], shown))
+    return results, {pairing.reference: monitors[pairing.reference] for pairing in pairings}
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", type=Path, default=ROOT / "build" / "crossings", help="run folders, one for each simulation")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "crossings.rst")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--core", type=Path, help="extracted netlist of detector_core for the monitor's runs")
-    parser.add_argument("--only", nargs="+", choices=[crossing[0] for crossing in CROSSINGS], help="some crossings, while working")
-    arguments = parser.parse_args()
-    crossings = [crossing for crossing in CROSSINGS if not arguments.only or crossing[0] in arguments.only]
+    parser.add_argument("--only", nargs="+", metavar="PAIRING",
+                        help="some pairings while working, such as tt_0c_1 or ss_27c_0p1; the 0.01 V/ms ramp at the "
+                             "same process and temperature is run as well for early")
+    arguments = parser.parse_args(argv)
+    pairings = selected(arguments.only)
     if arguments.core and not arguments.core.is_file():
         sys.exit(f"crossings: no extracted core at {arguments.core}")
 
-    tasks = []
-    for crossing in crossings:
-        base = arguments.dir.resolve() / crossing[0]
-        tasks.append(("monitor", crossing, None, base / "monitor", arguments.core))
-        tasks.append(("trim", crossing, None, base / "trim", arguments.core))
-        tasks += [("block", crossing, deck, base / deck.stem, None) for deck in BLOCK_DECKS]
-    with ProcessPoolExecutor(arguments.jobs) as pool:
-        done = {(task[0], task[1][0], task[2]): figures for task, figures in pool.map(job, tasks)}
+    work = tasks(pairings, arguments.dir.resolve(), arguments.core)
+    if arguments.jobs > 1:
+        with ProcessPoolExecutor(arguments.jobs) as pool:
+            done = list(pool.map(job, work))
+    else:
+        done = list(map(job, work))
+    results, references = gather(pairings, done)
+    arguments.out.parent.mkdir(parents=True, exist_ok=True)
+    arguments.out.write_text(report(results, references, arguments.core))
 
-    results = []
-    for crossing in crossings:
-        blocks = {deck.stem: done[("block", crossing[0], deck)] for deck in BLOCK_DECKS}
-        results.append((crossing, done[("monitor", crossing[0], None)], done[("trim", crossing[0], None)], blocks))
-    arguments.out.write_text(report(results, arguments.core))
-
-    failed = [crossing[0] for crossing, monitor, trim, _ in results if misses(crossing, monitor, trim)]
-    print(f"crossings: {len(crossings) - len(failed)} pass, {len(failed)} fail{': ' + ' '.join(failed) if failed else ''}")
-    print(f"written to {arguments.out}")
+    missed = [pairing.name for pairing, monitor, reference, trim, _ in results if misses(pairing, monitor, reference, trim)]
+    errors = run_errors(results, references)
+    print(f"crossings: {len(results)} pairings, {len(results) - len(missed)} pass, {len(missed)} miss, "
+          f"{len(errors)} runs failed, written to {arguments.out}")
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,11 +1,17 @@
 import pytest
 
 import crossings
+from crossings import Pairing
 
-JUDGED = ("sf_27c", "sf", 27, 0.1, True)
-RECORDED = ("ss_0c_fast", "ss", 0, 1.0, False)
+JUDGED = Pairing("sf", 27, 0.1)
+RECORDED = Pairing("tt", 0, 1.0)
 GOOD = {"trigger_v": 0.80, "reassert_v": 0.77, "hysteresis_v": 0.03, "function": 1, "failures": [], "rise_v": 0.004, "fall_v": 0.005}
-TRIMMED = {"trimmed_v": 0.79, "code": 4, "triggers": [0.6 + 0.05 * code for code in range(8)]}
+REFERENCE = {"trigger_v": 0.797, "reassert_v": 0.77, "function": 1}
+TRIMMED = {"trimmed_v": 0.79, "code": 4, "triggers": [0.6 + 0.05 * code for code in range(8)], "silent": []}
+
+
+def misses(pairing, monitor, reference=REFERENCE, trim=TRIMMED):
+    return crossings.misses(pairing, monitor, reference, trim)
 
 
 def test_printed_figures():
@@ -15,13 +21,53 @@ def test_printed_figures():
         "trip_rise_v         =  6.230000e-01 at=  1.200000e-03",
         "lag_up = 2.5e-3",
         "note = none",
+        "Stack = 0 bytes.",
+        "vb_capacitance = 2.4723865617e-14,0.0000000000e+00",
         "Error: something = 3",
     ])
-    assert crossings.printed_figures(text) == {"lag_up": 2.5e-3, "trip_rise_v": 0.623}
+    assert crossings.printed_figures(text) == {"lag_up": 2.5e-3, "trip_rise_v": 0.623, "vb_capacitance": 2.4723865617e-14}
 
 
-def test_good_crossing():
-    assert crossings.misses(JUDGED, GOOD, TRIMMED) == []
+# GRID
+
+def test_grid_has_45_distinct_pairings():
+    assert len(crossings.GRID) == 45
+    assert len(set(crossings.GRID)) == 45
+    assert len({pairing.name for pairing in crossings.GRID}) == 45
+    assert {pairing.process for pairing in crossings.GRID} == {"tt", "ss", "ff", "sf", "fs"}
+    assert {pairing.temp for pairing in crossings.GRID} == {0, 27, 70}
+    assert {pairing.slope for pairing in crossings.GRID} == {0.01, 0.1, 1.0}
+
+
+def test_judged_flags():
+    recorded = {pairing for pairing in crossings.GRID if not pairing.judged}
+    assert recorded == {Pairing(process, 0, 1.0) for process in ("tt", "ss", "ff", "sf", "fs")}
+    assert Pairing("ss", 27, 1.0).judged and Pairing("ff", 70, 1.0).judged and Pairing("fs", 0, 0.1).judged
+
+
+def test_names_and_references():
+    assert crossings.BY_NAME["tt_0c_1"] == Pairing("tt", 0, 1.0)
+    assert crossings.BY_NAME["ss_27c_0p1"] == Pairing("ss", 27, 0.1)
+    assert crossings.BY_NAME["ff_70c_0p01"] == Pairing("ff", 70, 0.01)
+    assert Pairing("sf", 70, 1.0).reference == Pairing("sf", 70, 0.01)
+
+
+def test_tasks_share_sweeps_and_add_references():
+    pairings = [Pairing("tt", 0, 1.0), Pairing("tt", 27, 1.0), Pairing("tt", 27, 0.1)]
+    work = crossings.tasks(pairings, crossings.ROOT / "build" / "nowhere", None)
+    kinds = [task[0] for task in work]
+    assert [task[1] for task in work if task[0] == "trim"] == [("tt", 1.0), ("tt", 0.1)]
+    monitors = {task[1] for task in work if task[0] == "monitor"}
+    assert monitors == {*pairings, Pairing("tt", 0, 0.01), Pairing("tt", 27, 0.01)}
+    assert kinds.count("block") == len(crossings.BLOCK_DECKS)
+    assert len(crossings.tasks(crossings.GRID, crossings.ROOT, None)) == 15 + 45 + 15 * len(crossings.BLOCK_DECKS)
+
+
+# JUDGING
+
+def test_good_pairing():
+    assert misses(JUDGED, GOOD) == []
+    assert misses(RECORDED, GOOD) == []
 
 
 @pytest.mark.parametrize("change, words", [
@@ -30,33 +76,161 @@ def test_good_crossing():
     ({"hysteresis_v": 0.019}, "hysteresis 19.0 mV"),
     ({"rise_v": 0.0105}, "rise lag 10.5 mV"),
     ({"fall_v": 0.0105}, "fall lag 10.5 mV"),
+    ({"rise_v": -0.0105}, "rise lag -10.5 mV"),
+    ({"fall_v": -0.0105}, "fall lag -10.5 mV"),
 ])
 def test_judged_misses(change, words):
-    found = crossings.misses(JUDGED, GOOD | change, TRIMMED)
+    found = misses(JUDGED, GOOD | change)
     assert len(found) == 1 and words in found[0]
 
 
-def test_recorded_crossing_judges_function_and_trim_only():
-    monitor = GOOD | {"hysteresis_v": 0.15, "rise_v": 0.09}
-    assert crossings.misses(RECORDED, monitor, TRIMMED) == []
-    found = crossings.misses(RECORDED, monitor | {"function": 0}, TRIMMED | {"trimmed_v": 0.70, "code": 7})
-    assert len(found) == 2 and "code 111" in found[1]
+@pytest.mark.parametrize("lag", [0.0095, -0.0095])
+def test_lag_inside_limits(lag):
+    assert misses(JUDGED, GOOD | {"rise_v": lag, "fall_v": lag}) == []
+
+
+def test_recorded_pairing_judges_function_and_early_only():
+    monitor = GOOD | {"hysteresis_v": 0.15, "rise_v": 0.09, "fall_v": -0.03}
+    untrimmed = TRIMMED | {"trimmed_v": 0.70, "code": 7}
+    assert misses(RECORDED, monitor, trim=untrimmed) == []
+    recorded = [reason for judged, reason in crossings.checks(RECORDED, monitor, REFERENCE, untrimmed) if not judged]
+    assert len(recorded) == 4 and "code 111" in recorded[-1]
+
+    found = misses(RECORDED, monitor | {"function": 0, "trigger_v": 0.37}, trim=untrimmed)
+    assert len(found) == 2 and "function is 0" in found[0] and "427.0 mV before" in found[1]
+
+    found = misses(JUDGED, monitor, trim=untrimmed)
+    assert len(found) == 4 and "code 111" in found[-1]
 
 
 @pytest.mark.parametrize("trimmed", [0.7499, 0.8501])
 def test_untrimmable_release(trimmed):
-    found = crossings.misses(JUDGED, GOOD, TRIMMED | {"trimmed_v": trimmed})
+    found = misses(JUDGED, GOOD, trim=TRIMMED | {"trimmed_v": trimmed})
     assert len(found) == 1 and "no code reaches" in found[0]
 
 
+def test_trim_with_a_silent_code():
+    triggers = [None, 0.66, 0.71, 0.76, 0.84, 0.86, 0.88, 0.92]
+    result = crossings.trim_result(triggers)
+    assert result["silent"] == [0] and result["code"] == 4 and result["trimmed_v"] == 0.84
+    assert crossings.trim_result([0.6 + 0.05 * code for code in range(8)])["code"] == 4
+    nothing = crossings.trim_result([None] * 8)
+    assert "trimmed_v" not in nothing
+    assert "no code releases" in misses(JUDGED, GOOD, trim=nothing)[0]
+
+
+# EARLY
+
+@pytest.mark.parametrize("trigger, early_mv, missed", [
+    (0.777, -20.0, True),
+    (0.817, 20.0, False),
+    (0.7875, -9.5, False),
+    (0.7865, -10.5, True),
+])
+def test_early_from_a_pair_of_triggers(trigger, early_mv, missed):
+    monitor = GOOD | {"trigger_v": trigger}
+    assert crossings.early(monitor, REFERENCE) == pytest.approx(early_mv * 1e-3)
+    found = misses(RECORDED, monitor)
+    assert bool(found) == missed
+    if missed:
+        assert f"{-early_mv:.1f} mV before" in found[0]
+
+
+def test_reference_pairing_is_its_own_reference():
+    assert crossings.early(GOOD, GOOD) == 0
+
+
+@pytest.mark.parametrize("reference, words", [
+    ({"reassert_v": 0.77, "function": 0}, "reference ramp has no trigger"),
+    ({"error": "ngspice failed"}, "did not run"),
+])
+def test_missing_reference_trigger_fails(reference, words):
+    for pairing in (JUDGED, RECORDED):
+        found = misses(pairing, GOOD, reference=reference)
+        assert len(found) == 1 and "early not measured" in found[0] and words in found[0]
+
+
+def test_missing_own_trigger_fails_early_too():
+    monitor = {"function": 0, "failures": ["rst_n never rises through half the rail"]}
+    found = misses(RECORDED, monitor)
+    assert len(found) == 2 and "ramp has no trigger" in found[1]
+
+
+# RUNS THAT FAILED
+
 def test_runs_that_failed():
-    assert "did not run" in crossings.misses(JUDGED, {"error": "ngspice failed"}, TRIMMED)[0]
-    found = crossings.misses(JUDGED, GOOD, {"error": "no release at codes 000"})
+    assert "did not run" in misses(JUDGED, {"error": "ngspice failed"})[0]
+    found = misses(JUDGED, GOOD, trim={"error": "ngspice failed"})
     assert len(found) == 1 and "trim sweep" in found[0]
 
 
 def test_lag_not_measured_is_a_miss():
     monitor = {key: value for key, value in GOOD.items() if key not in ("rise_v", "fall_v")}
-    found = crossings.misses(JUDGED, monitor, TRIMMED)
+    found = misses(JUDGED, monitor)
     assert len(found) == 2 and all("not measured" in reason for reason in found)
-    assert crossings.misses(RECORDED, monitor, TRIMMED) == []
+    assert misses(RECORDED, monitor) == []
+
+
+def fake_runs(monkeypatch, broken=()):
+    def monitor(pairing, folder, core):
+        if pairing.name in broken:
+            raise SystemExit(f"ngspice failed on lag.sp at {pairing.process} {pairing.temp} C")
+        return dict(GOOD)
+
+    monkeypatch.setattr(crossings, "run_monitor", monitor)
+    monkeypatch.setattr(crossings, "run_trim", lambda process, slope, folder, core: dict(TRIMMED))
+    monkeypatch.setattr(crossings, "run_block", lambda deck, process, temp, folder: {"lag_up": 0.004})
+
+
+def test_a_clean_run_exits_zero(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch)
+    out = tmp_path / "crossings.rst"
+    assert crossings.main(["--only", "tt_27c_0p1", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]) == 0
+    assert "1 pairings, 1 pass, 0 miss, 0 runs failed" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("broken", ["tt_27c_0p1", "tt_27c_0p01"])
+def test_a_run_error_exits_non_zero(monkeypatch, tmp_path, broken):
+    fake_runs(monkeypatch, broken=[broken])
+    out = tmp_path / "crossings.rst"
+    assert crossings.main(["--only", "tt_27c_0p1", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]) == 1
+    page = out.read_text()
+    assert "Runs that failed" in page and "ngspice failed on lag.sp at tt 27 C" in page
+
+
+def test_a_block_bench_error_exits_non_zero(monkeypatch, tmp_path):
+    fake_runs(monkeypatch)
+
+    def block(deck, process, temp, folder):
+        raise crossings.waveforms.MeasurementError(f"{deck.name} printed no figure")
+
+    monkeypatch.setattr(crossings, "run_block", block)
+    out = tmp_path / "crossings.rst"
+    assert crossings.main(["--only", "ff_70c_0p1", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]) == 1
+    assert "ff, 70 C, block bench" in out.read_text()
+
+
+def test_unknown_name_is_refused():
+    with pytest.raises(SystemExit):
+        crossings.main(["--only", "nokit_27c_0p1"])
+
+
+# REPORT
+
+def test_report_shows_all_45():
+    results = []
+    for pairing in crossings.GRID:
+        monitor = GOOD | {"hysteresis_v": 0.1} if pairing == RECORDED else dict(GOOD)
+        blocks = {"n_detector": {"lag_up": 0.004}} if pairing.slope == 0.1 else {}
+        results.append((pairing, monitor, REFERENCE, TRIMMED, blocks))
+    page = crossings.report(results, {}, None)
+    rows = [line for line in page.split("\n") if line.startswith("   * - ")]
+    assert len(rows) == 46
+    for pairing in crossings.GRID:
+        assert f"   * - {pairing.title}\n" in page
+        assert f"\n{pairing.title}\n{'-' * len(pairing.title)}\n" in page
+    assert "     - Early (mV)" in page and "     - 3.0\n" in page
+    assert page.count("     - function, early\n") == 5
+    assert "Recorded, not judged: hysteresis 100.0 mV" in page
+    assert page.rstrip().endswith("No judged miss.")
+    assert "Runs that failed" not in page
