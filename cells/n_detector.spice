@@ -1,5 +1,5 @@
 * Stage B: NMOS detector with a mirrored leaker and the hysteresis device.
-.subckt n_detector vrail va vc vb vss
+.subckt n_detector vrail va vc vb vss f
 
 * LEAKER
 * L = 0.5 gives the most leakage per um2 and loses the least from tt to ss at 0 C.
@@ -24,6 +24,12 @@ xmpo2 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.
 xmpo3 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpo4 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* GATE DRAG
+* On a fast falling rail the mirror's gate must shed its charge to vss through MPr at I_L, and
+* at 0 C on 1 V/ms it lagged until the mirror was off. f carries stage A's falling-rail current
+* (S times 0.65 pF, and nothing at DC or on a rising rail), and a tenth of it pulls the gate down.
+xmgd g vss f vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DETECTOR STACK
 xmn2 vb va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29 ; drain shared by two fingers

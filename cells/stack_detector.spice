@@ -1,4 +1,4 @@
-.subckt stack_detector vrail trim2 trim1 trim0 va vss
+.subckt stack_detector vrail trim2 trim1 trim0 va vss f
 
 * Units, fixed segment and MP1 are all made of one 2.9 x 0.5 um finger, so the drops follow
 * the leaker over corners. Each is m separate narrow fingers, not nf, because the model bins

@@ -526,7 +526,7 @@ def place_clear(channel, below, above, candidates):
 STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "f", "vrail", "va", "held", "vss",
               "r", "pull", "m", "n", "nf", "g4", "g4c"]
 # hold is the outer bus beside vrail, so its MIM is divided by as little as possible
-CORE_NETS = ["vb", "ready", "d1", "x", "h", "bias", "vss", "vc", "g", "vrail", "hold"]
+CORE_NETS = ["vb", "ready", "d1", "x", "h", "bias", "vss", "f", "vc", "g", "vrail", "hold"]
 UNIT_SPACE = WELL_SPACE + 0.3
 STACK = "stack_detector"
 LEAKER = "n_detector"
@@ -636,7 +636,7 @@ def draw(devices):
         ([device(devices, LEAKER, "xmn3", parts=6), "tap"], True),
         ([single(LEAKER, name) for name in ("xmhold", "xmkick", "xmpre")]
          + ["tap"], True),
-        ([single(LEAKER, "xmndown"), single(LEAKER, "xmdb"), "tap"], False),
+        ([single(LEAKER, "xmndown"), single(LEAKER, "xmdb"), single(LEAKER, "xmgd"), "tap"], False),
         (["tap", pair, flipped(single(LEAKER, "xsh")), single(RESTORING, "xmnf"), "tap"], False),
     ]
     matched_set = RowSet(lay, x, y, matched_rows, pmos=False, lvt=True, body="vss", downward=False)
@@ -697,7 +697,7 @@ def draw(devices):
     for rowset in (leaker_set, mirror_rowset, follower):
         rowset.wire(core_channel)
     matched_set.wire(core_channel, skip=("va",))
-    for index, net in enumerate(("vrail", "vss")):
+    for index, net in enumerate(("vrail", "vss", "f")):
         riser(lay, 0.4 + TRACK_PITCH * index, (channel_stack, core_channel), net)
 
     # VA BY MET3

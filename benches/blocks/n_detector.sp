@@ -24,7 +24,7 @@ rstage_a va_source va {stage_r}
 cstage_a va 0 40f
 
 * LOOP CLOSED
-xb rail_b va vc vb 0 n_detector
+xb rail_b va vc vb 0 0 n_detector
 xc rail_c vb vc 0 restoring_detector
 xbuffer rail vc rst_n 0 output_buffer
 cw_vc vc 0 3f
@@ -33,9 +33,9 @@ cwire rst_n 0 20f
 
 * LOOP OPEN
 * the hysteresis switch held off and held on gives the rising and falling thresholds at DC
-xb_off rail va_source 0 vb_off 0 n_detector
+xb_off rail va_source 0 vb_off 0 0 n_detector
 xc_off rail vb_off c_off 0 restoring_detector
-xb_on rail va_source rail vb_on 0 n_detector
+xb_on rail va_source rail vb_on 0 0 n_detector
 xc_on rail vb_on c_on 0 restoring_detector
 
 .option method=gear

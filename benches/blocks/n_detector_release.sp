@@ -13,12 +13,12 @@ bstage_a va 0 v=max(v(rail)-dva, 0)
 
 * HYSTERESIS SWITCH HELD ON
 * vc at the rail gives the falling threshold, and stage C on vb is the real load
-xb rail va rail vb 0 n_detector
+xb rail va rail vb 0 0 n_detector
 xc rail vb c_out 0 restoring_detector
 
 * VB PROBE
 * a second copy, held off, takes a unit AC current on vb before the trip
-xb_probe rail va 0 vb_probe 0 n_detector
+xb_probe rail va 0 vb_probe 0 0 n_detector
 xc_probe rail vb_probe c_probe 0 restoring_detector
 iprobe 0 vb_probe dc 0 ac 1
 

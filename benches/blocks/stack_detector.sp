@@ -24,11 +24,11 @@ rtrim0_down trim0 0 {bit0 > 0.5 ? 1T : 10k}
 * DEVICE UNDER TEST
 * the meter carries stage A's own current, without the load's
 vmeter rail rail_a 0
-xa rail_a trim2 trim1 trim0 va 0 stack_detector
+xa rail_a trim2 trim1 trim0 va 0 f stack_detector
 
 * STAGE B AS THE LOAD
 * vc held low keeps the hysteresis switch open
-xload rail va 0 load_vb 0 n_detector
+xload rail va 0 load_vb 0 0 n_detector
 
 .tran {step_max} {2*rise_time+hold_time} 0 {step_max}
 
