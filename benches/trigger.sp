@@ -7,6 +7,11 @@ Rail monitor rising trigger at one trim code
 .param rise_time={vdd/(slope*1e3)}
 .param step_max={0.5e-3/(slope*1e3)}
 
+* The run ends at a 1.3 V rail, past the highest trigger at any corner and temperature (about
+* 1.1 V at code 111, ff and 70 C). A code that has not released by then gives no trigger.
+.param stop_rail=1.3
+.param stop_time={stop_rail/(slope*1e3)}
+
 * SUPPLY
 vramp ramp 0 pwl(0 0 {rise_time} {vdd})
 rsource ramp rail 100
@@ -27,7 +32,7 @@ xload rst_n 0 0 rail rail load_out sky130_fd_sc_hd__inv_1
 cwire rst_n 0 20f
 
 .option method=gear
-.tran {step_max} {rise_time} 0 {step_max}
+.tran {step_max} {stop_time} 0 {step_max}
 
 .control
 run
