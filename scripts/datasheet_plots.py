@@ -41,7 +41,10 @@ TRIGGERS_HEADER = ["code", "temp_c", "transistor_v", "model_v"]
 SWEEPS_HEADER = ["corner", "code", "temp_c", "slope_v_per_ms", "trigger_v"]
 
 PRINTED = re.compile(r"([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
-WHERE = re.compile(r"(?P<corner>[a-z][a-z0-9_]*)(?: temp=(?P<temp>[-+]?\d+(?:\.\d*)?))?(?: sample (?P<sample>\d+))?")
+WHERE = re.compile(r"(?P<corner>[a-z][a-z0-9_]*)(?: slope=(?P<slope>\d+(?:\.\d*)?))?"
+                   r"(?: temp=(?P<temp>[-+]?\d+(?:\.\d*)?))?(?: sample (?P<sample>\d+))?")
+GRID_FOLDER = re.compile(r"(?P<corner>[a-z][a-z0-9_]*)_slope_(?P<slope>\d+(?:\.\d*)?)_temp_(?P<temp>[-+]?\d+(?:\.\d*)?)")
+GRID_BENCH = "grid"
 WHERE_STATISTIC = re.compile(r"(?P<corner>[a-z][a-z0-9_]*), (?P<statistic>[a-z0-9/]+) of (?P<count>\d+) samples")
 SAMPLE_FOLDER = re.compile(r"_sample_(\d+)$")
 
@@ -114,12 +117,13 @@ def read_csv(path, header):
 def parse_where(text):
     match = WHERE_STATISTIC.fullmatch(text)
     if match:
-        return {"corner": match["corner"], "temp": None, "sample": None,
+        return {"corner": match["corner"], "temp": None, "slope": None, "sample": None,
                 "statistic": match["statistic"], "count": int(match["count"])}
     match = WHERE.fullmatch(text)
     if not match:
         raise MeasurementError(f"cannot read the run point '{text}'")
     return {"corner": match["corner"], "temp": float(match["temp"]) if match["temp"] else None,
+            "slope": float(match["slope"]) if match["slope"] else None,
             "sample": int(match["sample"]) if match["sample"] else None, "statistic": None, "count": None}
 
 
@@ -306,6 +310,8 @@ def where_text(point):
     text = point["corner"]
     if point["temp"] is not None:
         text += f", {point['temp']:g} C"
+    if point["slope"] is not None:
+        text += f", {point['slope']:g} V/ms"
     if point["sample"] is not None:
         text += f", sample {point['sample']}"
     return text
@@ -328,8 +334,11 @@ def run_text(config, spec, entries):
     measured = {entry["point"]["corner"] for entry in entries}
     corners = [corner for corner in config["corners"] if corner in measured] or spec.get("corners", list(config["corners"]))
     text = f"{config['name']} {bench}, {', '.join(corners)}"
-    if "temp" in spec.get("at", {}):
-        text += f" at {spec['at']['temp']:g} C"
+    at_point = spec.get("at", {})
+    if isinstance(at_point.get("temp"), list) and isinstance(at_point.get("slope"), list):
+        text += (f" at {spoken(at_point['temp'])} C on {spoken(at_point['slope'])} V/ms")
+    elif "temp" in at_point:
+        text += f" at {at_point['temp']:g} C"
     samples = {}
     for entry in entries:
         point = entry["point"]
@@ -346,12 +355,26 @@ def run_text(config, spec, entries):
     return text
 
 
+def spoken(values):
+    words = [f"{value:g}" for value in values]
+    return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
 def typical_value(run, config, spec, entries):
-    """The typical corner's own figure, or where the row has only samples there, the nominal run's."""
+    """The typical corner's own figure, or where the row has only samples there, the nominal run's.
+
+    A row over temperatures and slopes takes the figure at the typical corner's own temperature and slope.
+    """
+    typical = config["corners"][TYPICAL]
     for entry in entries:
         point = entry["point"]
-        if point["corner"] == TYPICAL and point["sample"] is None:
-            return entry["value"]
+        if point["corner"] != TYPICAL or point["sample"] is not None:
+            continue
+        if point["slope"] is not None and not np.isclose(point["slope"], typical["slope"]):
+            continue
+        if point["slope"] is not None and point["temp"] is not None and point["temp"] != typical["temp"]:
+            continue
+        return entry["value"]
     temp = spec.get("at", {}).get("temp")
     if temp is not None and float(temp) != config["corners"][TYPICAL]["temp"]:
         raise MeasurementError(f"row {spec['name']} has no figure at {TYPICAL} and {temp:g} C")
@@ -449,6 +472,40 @@ def lag_rows(run, config):
                      f"{figure(lag, 'hysteresis_dc_v', log) * 1e3:.1f}",
                      f"{figure(ramp, 'hysteresis_v', ramp_log) * 1e3:.1f}"])
     return rows
+
+
+def grid_rows(run, config):
+    """Trigger and reassert at each corner, temperature and slope of the grid bench, or None without grid rows."""
+    specs = [spec for spec in config["specs"] if spec["figure"].startswith(GRID_BENCH + ".")]
+    if not specs:
+        return None
+    temps, slopes = (sorted(float(value) for value in specs[0].get("at", {}).get(key, [])) for key in ("temp", "slope"))
+    if not temps or not slopes:
+        raise MeasurementError(f"row {specs[0]['name']} has no temperatures and slopes to run at")
+    folders = {}
+    parent = run / "spec" / GRID_BENCH
+    for folder in sorted(parent.iterdir()) if parent.is_dir() else []:
+        match = GRID_FOLDER.fullmatch(folder.name)
+        if match:
+            folders[(match["corner"], float(match["temp"]), float(match["slope"]))] = folder
+    rows = []
+    for corner in config["corners"]:
+        for temp in temps:
+            row = [corner, f"{temp:g}"]
+            for slope in slopes:
+                if (corner, temp, slope) not in folders:
+                    raise MeasurementError(f"{parent} has no run of {corner} at {temp:g} C on {slope:g} V/ms")
+                log = bench_log(folders[(corner, temp, slope)])
+                printed = printed_figures(log)
+                if figure(printed, "function", log) != 1:
+                    reassert = "no reassert" if "trigger_v" in printed else "no release"
+                    cell = f"{printed['trigger_v']:.3f} / {reassert}" if "trigger_v" in printed else reassert
+                else:
+                    cell = f"{figure(printed, 'trigger_v', log):.3f} / {figure(printed, 'reassert_v', log):.3f}"
+                row.append(cell)
+            rows.append(row)
+    header = ["Corner", "Temperature (C)", *(f"{slope:g} V/ms (V)" for slope in slopes)]
+    return list_table(header, rows)
 
 
 def sample_statistics(values):
@@ -711,6 +768,7 @@ def build(run, config_path, sweeps_path, out, model=True):
     if current_spec is None or "max" not in current_spec:
         raise MeasurementError("no supply current row with a maximum in the configuration")
     lags = lag_rows(run, config)
+    grid = grid_rows(run, config)
 
     # WRITE
     out = Path(out)
@@ -718,6 +776,8 @@ def build(run, config_path, sweeps_path, out, model=True):
     write_fragment(out / "characteristics.rst", characteristics_lines(rows))
     write_fragment(out / "trim.rst", trim_lines(typical_trim, samples))
     write_fragment(out / "trim_temperature.rst", model_lines(triggers))
+    if grid is not None:
+        write_fragment(out / "grid.rst", grid)
     write_fragment(out / "ramp_lag.rst", list_table(
         ["Corner", "Slope (V/ms)", "Slow trigger (V)", "Rising lag (mV)", "Slow reassert (V)", "Falling lag (mV)",
          "Slow hysteresis (mV)", "Ramp hysteresis (mV)"], lags))

@@ -76,7 +76,7 @@ def table_rows(text):
 def test_build_writes_every_fragment_and_plot(case):
     out = build(case)
     fragments = sorted(path.name for path in out.glob("*.rst"))
-    assert fragments == ["characteristics.rst", "current_figure.rst", "histogram_figure.rst", "ramp_figure.rst",
+    assert fragments == ["characteristics.rst", "current_figure.rst", "grid.rst", "histogram_figure.rst", "ramp_figure.rst",
                          "ramp_lag.rst", "tempco_figure.rst", "trim.rst", "trim_figure.rst", "trim_temperature.rst"]
     for path in out.glob("*.rst"):
         assert path.read_text().split("\n")[0] == sheet.GENERATED
@@ -234,11 +234,41 @@ def test_limit_text():
 
 def test_parse_where():
     assert sheet.parse_where("ss_cold temp=27 sample 12") == {
-        "corner": "ss_cold", "temp": 27.0, "sample": 12, "statistic": None, "count": None}
+        "corner": "ss_cold", "temp": 27.0, "slope": None, "sample": 12, "statistic": None, "count": None}
+    grid = sheet.parse_where("sf slope=1.0 temp=70.0")
+    assert (grid["corner"], grid["slope"], grid["temp"]) == ("sf", 1.0, 70.0)
     assert sheet.parse_where("tt, sigma of 30 samples")["count"] == 30
     assert sheet.parse_where("ff_hot")["sample"] is None
     with pytest.raises(MeasurementError):
         sheet.parse_where("ff_hot at 70 C")
+
+
+def test_grid_table(case):
+    rows = table_rows((build(case) / "grid.rst").read_text())
+    assert rows[0] == ["Corner", "Temperature (C)", "0.1 V/ms (V)", "1 V/ms (V)"]
+    assert rows[1:] == [["tt", "0", "0.741 / 0.712", "0.755 / 0.690"], ["tt", "27", "0.801 / 0.771", "0.812 / 0.760"],
+                        ["ss_cold", "0", "0.790 / 0.655", "0.905 / no reassert"],
+                        ["ss_cold", "27", "0.780 / 0.745", "0.857 / 0.692"]]
+
+
+def test_grid_row_typical_is_the_corners_own_point(case):
+    text = (build(case) / "characteristics.rst").read_text()
+    row = next(row for row in table_rows(text) if row[0].startswith("releases and reasserts once at 0 and 27 C"))
+    assert row[2] == "1" and "ss_cold, 0 C, 1 V/ms" in row[3]
+    assert "at 0 and 27 C on 0.1 and 1 V/ms" in row[5]
+
+
+def test_grid_missing_point_fails(case):
+    shutil.rmtree(case / "run" / "spec" / "grid" / "tt_slope_1.0_temp_0.0")
+    with pytest.raises(MeasurementError, match="no run of tt at 0 C on 1 V/ms"):
+        build(case)
+
+
+def test_grid_garbled_log_fails(case):
+    log = case / "run" / "spec" / "grid" / "ss_cold_slope_0.1_temp_27.0" / "post.log"
+    log.write_text(log.read_text().replace("reassert_v = 0.745000", "reassert_v = 0.74.5"))
+    with pytest.raises(MeasurementError):
+        build(case)
 
 
 def test_printed_figures(tmp_path):

@@ -15,3 +15,10 @@ min = -0.01
 max = 0.01
 unit = "V"
 about = "rising lag"
+
+[[spec]]
+name = "grid_function"
+figure = "grid.function"
+min = 1
+at = {temp = [0, 27], slope = [0.1, 1.0]}
+about = "releases and reasserts once at 0 and 27 C on 0.1 and 1 V/ms (1 = yes)"
