@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, and again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker. A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23). A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
 
 Runs named below:
 
-- "Sign-off" is ``signoff run signoff/rail_monitor.toml`` (every row at tt, ss_cold and ff_hot, with the rows' mismatch samples) on the detector core extracted from its layout, with the output buffer as a schematic.
+- "Sign-off" is ``signoff run signoff/rail_monitor.toml`` (every row at tt, ss_cold, ff_hot, sf and fs, with the rows' mismatch samples) on the detector core extracted from its layout, with the output buffer as a schematic.
+- "Grid" is the grid bench of the same configuration (code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner), which feeds the rows ``grid_function`` and ``grid_early`` in the sign-off.
 - "Core" is ``signoff run signoff/detector_core.toml`` (DRC, LVS, extraction, core_hysteresis and the layout fault).
 - "Crossings" is ``make crossings`` (doc/crossings.rst), on the extracted core.
 - "Block" is ``scripts/block_sim.py`` on a deck of benches/blocks/ at the corner given, on the schematic.
@@ -23,8 +24,8 @@ Runs named below:
    * - R1
      - ss at 0 C on a 1 V/ms rail: leakers 18 to 250 pA against well loads of tens of fF give 90 to 180 mV of lag.
      - Breaks hysteresis, function and temp_shift_cold.
-     - The slow ramp goes with ss_cold and the fast ramp with ff_hot, and slow devices on the fast ramp are a crossing outside CI. The mirrored stage B and the capacitor on ``va`` close the CI corners. The crossing itself still fails: the monitor never reasserts there, and at 27 C on that ramp the codes span only 0.64 to 0.68 V.
-     - hysteresis, function and the lag rows at every corner (sign-off). Crossings at ss, 0 C on 1 V/ms and 0.01 V/ms, with the lag of each edge, ``va`` on the falling ramp and the mirror's V_SG (failure listed in signoff/pending).
+     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. At ss, 0 C on 1 V/ms the monitor still never reasserts (R17).
+     - hysteresis, function and the lag rows at every corner (sign-off). ``grid_function`` at ss, 0 C on 1 V/ms (listed in signoff/pending), and the crossings with ``va`` on the falling ramp and the mirror's V_SG.
    * - R2
      - The falling edge of ``vc`` waits on MP5's leakage, so ``rst_n`` may never reassert on a fast falling rail.
      - Breaks function at the crossing.
@@ -73,12 +74,12 @@ Runs named below:
    * - R10
      - The mirror starts from zero, so a fast ramp outruns it, and a holder released by ``va`` lets B trip early.
      - Breaks function at the crossing.
-     - The holder watches a copy of MPr into a leaker, holds ``vc`` low with an lvt device, lifts the cascode bias and pulls the mirror gate down until the copy carries current. ``rst_n`` stays low from a 0.25 V rail to the trigger at every CI corner and crossing. At sf and 27 C on 0.1 V/ms and at ss on 1 V/ms the trigger is set by the capacitor on ``va`` rather than by the code (design notes), so it is not trimmable there.
+     - The holder watches a copy of MPr into a leaker, holds ``vc`` low with an lvt device, lifts the cascode bias and pulls the mirror gate down until the copy carries current. ``hold`` is drawn short on a 10 x 10 um MIM, since on the extracted core it lost to MP6 at tt, 0 C on 1 V/ms. No point of the grid releases more than 10 mV before its 0.01 V/ms trigger.
      - Crossings at ss, 0 C on 1 V/ms and at sf and fs at 27 C, printing trigger, reassert and the mirror's V_SG at the trigger (failures listed in signoff/pending).
    * - R11
      - The lag budget of the mirrored stage B did not close at ss_cold as written.
      - Breaks hysteresis at ss_cold, or leaves it under 3 mV of margin.
-     - Narrow, long MPr (2/8 um) and the holder kept off ``vb``. The capacitor from ``va`` to the rail (2.0 pF) offsets stage A's share. The layout keeps ``vb`` to a short stub (13.5 fF of wiring).
+     - Narrow, long MPr (2/8 um) and the holder kept off ``vb``. Stage A's compensation mirrors offset its share (R17). The layout keeps ``vb`` to a short stub.
      - hysteresis and lag rows at ss_cold (sign-off). ``vb``'s extracted capacitance in the design notes.
    * - R12
      - Stage B alone uses most of the sigma budget.
@@ -88,7 +89,7 @@ Runs named below:
    * - R13
      - The cascode cannot be biased from a node that already exists.
      - Breaks the threshold, start-up or hysteresis.
-     - A dedicated leg: an lvt leaker over two lvt diodes, held by a MIM capacitor. MN1 keeps 120 to 175 mV of V_DS at every corner and temperature, and MPr 0.26 to 0.31 V of V_SG at the release of code 000 (0.46 V at sf).
+     - A dedicated leg. The first one, an lvt leaker over two lvt diodes held by a MIM capacitor, fell with a fast rail (R18), so the leg is now a copy of MPr into one standard 2/0.5 um diode. MN1 keeps 108 to 168 mV of V_DS at the release of code 000 over the corners (block, n_detector_release).
      - benches/blocks/n_detector_release.sp at each corner (block) and at every crossing (crossings).
    * - R14
      - The trigger is nearly proportional to absolute temperature.
@@ -103,10 +104,35 @@ Runs named below:
    * - R16
      - On a fast falling rail ``va`` stays up and the monitor never reasserts.
      - Breaks function at the crossing.
-     - The capacitor from ``va`` to the rail and a falling-rail pull-down that acts only when the rail outruns a diode's leakage. At ss, 0 C on 1 V/ms ``va`` is still 0.43 V as the falling rail passes 0.5 V (0.28 V on the slow ramp), and the monitor does not reassert.
-     - Crossing at ss, 0 C on 1 V/ms, printing ``va`` as the falling rail passes 0.5 V (failure listed in signoff/pending).
+     - Stage A's falling mirror takes S times 0.65 pF out of ``va`` through a limiter of 30 of MP1's fingers, and a tenth of the same current drags the mirror's gate down (R17, R18). At ss and sf at 0 C on 1 V/ms the monitor still does not reassert.
+     - ``grid_function`` at every corner (sign-off), listed in signoff/pending at ss and sf, 0 C on 1 V/ms.
+   * - R17
+     - The 2.0 pF capacitor on ``va`` pushed S·C into ``va`` before the stack conducted. Where that exceeded I_A, ``va`` rode up with the rail: sf at 27 C on 0.1 V/ms released 91 mV early (-54.7 mV of hysteresis), and tt at 0 C on 1 V/ms released at a 0.369 V rail.
+     - Breaks function, the trimmed trigger and the hysteresis at a standard corner on the typical ramp.
+     - sf and fs are CI corners, and the grid is two rows of the project's own. The direct capacitor is gone. Stage A is built of 2.9 x 0.5 um fingers for twice the I_A, and two MIM-driven mirrors carry S·C into ``va`` on a rising rail (0.4 pF, through a limiter of 6 of MP1's 15 fingers, so ``va`` cannot ride up) and out of it on a falling one (0.65 pF, 30 fingers). Both are off at DC (design notes, third revision).
+     - The locked rows at sf and fs and ``grid_function`` and ``grid_early`` at all 45 points (sign-off); ``make crossings``.
+   * - R18
+     - The mirror's gate could not follow a fast rail: the bias leg fell with the rail, and at tt, 0 C on 1 V/ms the gate's charge to vss left MPr at 0.12 V of V_SG, so the monitor never reasserted.
+     - Breaks function and hysteresis on the fastest specified ramp.
+     - The bias leg is a copy of MPr into a standard diode (R13), and a 0.42/4 um NMOS driven by stage A's falling-rail current drags the gate down on a falling rail only. tt, fs and ff at 0 C on 1 V/ms reassert.
+     - ``grid_function`` on 1 V/ms at every corner (sign-off); the crossings print MPr's V_SG at the trigger.
+   * - R19
+     - The first charge rule for stage A (S·ΣC_well at most 0.3·I_A) passed a stage A that missed the hysteresis row at sf, and left out ``va``'s own load.
+     - The hysteresis row at sf and the lag rows.
+     - Stage A's lag is budgeted directly and sized on the extracted core, since the schematic has no well junctions (the same netlist lagged 5 mV on the schematic and 33 mV extracted at sf). The compensation was sized at sf and ss_cold and checked at sf, 70 C on 1 V/ms.
+     - lag_rise and lag_fall at the five corners (sign-off).
+   * - R21
+     - Stage B's lag was worst at fs (12.8 and 20.5 mV recorded).
+     - The lag rows at fs.
+     - The new bias leg brought the falling lag to 13.2 mV and the gate drag (R18) to 7.6 mV. Sizing MP6, the finisher, MH's switch and MN2 moved it by 1.6 mV at most (design notes).
+     - lag_rise and lag_fall at fs (sign-off).
+   * - R23
+     - Five corners would put CI past 30 minutes.
+     - Misses the aim for CI.
+     - The trim, temperature and model ramps end at a 1.3 V rail, past every trigger they record, and the grid bench runs its reference ramp only where the slope is not already the reference. The samples and corners are kept.
+     - ``.ci/run`` on a clean clone, timed in the README.
 
-The plan's review gained no finding on the drawn core, so nothing beyond R16 was repaired with the model, the faults and the datasheet.
+R20 and R22 belong to the brown-out chain and come with it.
 
 Planted faults
 --------------

@@ -16,7 +16,9 @@ from waveforms import MeasurementError  # noqa: E402
 
 CORE_PORTS = "vrail trim2 trim1 trim0 vc vss"
 RAIL_REF_V = 0.8
-B_RAILS_V = (0.6, 0.85, 1.1)
+# At sf C switches 0.43 V under the rail, so at a 0.6 V rail vb was held at 0.17 V and MN2 could
+# not out-sink MPo at any va.
+B_RAILS_V = (0.7, 0.85, 1.0)
 STEP_V = 0.5e-3
 
 
