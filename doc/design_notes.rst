@@ -22,12 +22,12 @@ Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack
 
 The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
 
-The supply current row is judged at tt and 27 C only, where the monitor draws 8.5 nA at most (sim all, current at codes 000 and 100). Stage A draws 4.0 nA at code 000, B 4.0 nA and C 0.5 nA at a 1.8 V rail (block). Every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C, so the chip's budget must allow for the hot, fast corner.
+The supply current row is judged at tt and 27 C only, where the monitor draws 14.7 nA at most (sign-off, current at codes 000 and 100), against 8.5 nA before stage A's fingers went to L = 0.5 um. In the first circuit stage A drew 4.0 nA at code 000, B 4.0 nA and C 0.5 nA at a 1.8 V rail (block), and stage A's share has about doubled since (not run again by block). Every leaker is an lvt device whose leakage rises about 85 times from tt 27 C to ff 70 C, so the chip's budget must allow for the hot, fast corner.
 
 Layout and extraction
 ---------------------
 
-layout/draw_core.py draws the core from the device sizes of cells/ in 93 x 140 um (13,007 um2). DRC, LVS and the planted fault pass (core). The table compares the wiring capacitance that Magic extracts (build/extracted/detector_core.spice, from ``signoff extract``) with the estimates that the undrawn leaves carried. The extracted figures hold wiring and the wells by area only (about 0.12 fF/um2, with no sidewall), and the devices' own junctions and gates come on top.
+layout/draw_core.py draws the core from the device sizes of cells/ in 133 x 144 um (19,125 um2). DRC, LVS and the planted fault pass (core). The table gives the wiring capacitance that Magic extracts (the netlist of the sign-off run) next to the estimates that the undrawn leaves once carried. The extracted figures hold wiring and the wells by area only (about 0.12 fF/um2, with no sidewall), and the devices' own junctions and gates come on top.
 
 .. list-table::
    :header-rows: 1
@@ -38,34 +38,40 @@ layout/draw_core.py draws the core from the device sizes of cells/ in 93 x 140 u
      - To other nets (fF)
      - Estimate (fF)
    * - ``va``
-     - 56.4
-     - 91.0
-     - 12.0
+     - 61.7
+     - 10.6
+     - 33.6
      - 40 to vss
    * - ``vb``
-     - 5.2
-     - 1.6
-     - 6.7
+     - 4.5
+     - 1.8
+     - 6.9
      - 2 to vrail, about 24 with its devices
    * - ``vc``
-     - 16.7
-     - 5.6
-     - 5.9
+     - 9.9
+     - 5.8
+     - 10.0
      - 10 to vss
    * - stack nodes g1 to g4c
-     - 31 to 44
-     - 0 to 41
-     - 33 to 63
+     - 21 to 29
+     - 0 to 22
+     - 25 to 47
      - 33 to 45 to vss
    * - ``g4``, ``nf``
-     - 17.9, 7.1
-     - 0, 1.4
-     - 43.7, 15.8
+     - 15.6, 5.0
+     - 0.5, 1.3
+     - 33.8, 12.9
      - 28, 7 to vss
+   * - mirror gate ``g``
+     - 11.7
+     - 37.0
+     - 21.9
+     - none
 
-- The stack nodes extract at about their estimates to vss.
-- Each stack node couples about 28 fF to its neighbours. Those nodes move together with the rail, so the coupling moves no charge.
-- ``va`` carries more than the estimate to vss because MP1's well is ``va`` and its bus runs across the stack. Its capacitance to the rail is mostly the MIM capacitor's own plate, which only adds to the compensation.
+- The stack nodes carry about 20 to 30 fF of well to vss each with the 0.5 um fingers, against 31 to 44 fF with the first 0.7 um fingers. The wells are mostly finger pitch and enclosure, so they shrank less than the gate area.
+- Each stack node couples 25 to 47 fF to its neighbours. Those nodes move together with the rail, so the coupling moves little charge.
+- ``va`` carries more than the estimate to vss because MP1's well and the falling limiter's 30-finger well are ``va``, and its bus runs across the stack.
+- The mirror gate carries about 34 fF to vss and to nodes that do not follow the rail, the charge that the gate drag removes on a falling rail.
 - The kit has no n-well to substrate device that Magic extracts (parasitic_diode_ps2nw has no extraction rule), so no well junction on a switching node could come back as a drawn diode. The wells stay as Magic's area capacitance.
 
 Failures met on the extracted core:
@@ -133,22 +139,19 @@ Stage A and the buffer:
 - **rst_n sat at 0.17 V at a 0.25 V rail at fs.** At fs the lvt PMOS at V_SG = 0 leaks about as much as the lvt NMOS carries at V_GS = 0.25 V for equal squares (160 against 152 pA). The buffer is now ratioed as above. A standard PMOS held ``rst_n`` low but took 21 us to reach half rail at sf and 0 C.
 - **Kit diode areas are scaled.** Under the kit's scale option a diode's area is given in scaled units, so ``area=400`` is not 400 um2. This ended the simulated attempt at a junction diode for the temperature stretch row.
 
-Open failures
--------------
+Failures of the first drawn core
+--------------------------------
 
-- **Early release on slow PMOS with a fast ramp.** Where the capacitor's current S·C reaches the stack's current, it holds ``va`` up with the rail before the stack conducts, and B trips near V_B whatever the code. At sf and 27 C on 0.1 V/ms stage A carries about 130 pA against 160 pA of S·C, and the monitor releases 60 mV before its DC trigger, so its ramp hysteresis is negative. At ss on 1 V/ms the codes span only 0.62 to 0.67 V at 27 C. Without the capacitor the same cases lag instead (40 and 47 mV at sf, 112 and 179 mV at ss and 27 C on 1 V/ms, lag deck by hand). See doc/crossings.rst. Three recorded attempts fed the capacitor into ``va`` through a current limiter, a V_GS = 0 leaker of MP1's fingers, so that it can push at most a fixed share of I_A at every corner (lag bench at ss_cold, crossings at sf and ss on 1 V/ms):
+- **Early release on slow PMOS with a fast ramp (first stage A).** Where the capacitor's current S·C reaches the stack's current, it holds ``va`` up with the rail before the stack conducts, and B trips near V_B whatever the code. At sf and 27 C on 0.1 V/ms stage A carries about 130 pA against 160 pA of S·C, and the monitor releases 60 mV before its DC trigger, so its ramp hysteresis is negative. At ss on 1 V/ms the codes span only 0.62 to 0.67 V at 27 C. Without the capacitor the same cases lag instead (40 and 47 mV at sf, 112 and 179 mV at ss and 27 C on 1 V/ms, lag deck by hand). See doc/crossings.rst. Three recorded attempts fed the capacitor into ``va`` through a current limiter, a V_GS = 0 leaker of MP1's fingers, so that it can push at most a fixed share of I_A at every corner (lag bench at ss_cold, crossings at sf and ss on 1 V/ms):
 
   - A 4-finger limiter removed the early release (sf at 0.836 V) but left 10.5 mV of falling lag at ss_cold.
   - Limiters of 12, 16 and 20 fingers gave 8.2 to 8.6 mV of falling lag at ss_cold and a trimmable trigger at sf and on the ss 1 V/ms ramp, but the limiter's own plate rode 0.56 V above ``va`` on a fast falling rail, so ``va`` sat at 0.55 V as the rail passed 0.5 V at ss and 0 C on 1 V/ms (0.33 V with the direct capacitor).
   - A 20 or 24-finger limiter with a 1/0.5 um lvt clamp from its plate to ground brought that to 0.20 V and the sf hysteresis to 35 to 42 mV, but the clamp's leakage loads ``va`` at DC, the largest trim step rose to 49.7 mV at tt and the falling lag at ss_cold to 9.4 to 9.9 mV. A 0.42/1 um clamp kept the steps at 48.1 mV but lost the falling-rail drag again (0.33 V), and the sf trigger was still 16 to 25 mV early.
 
-  Each limiter leaves a CI row within 0.6 mV of its limit, so the direct capacitor is kept and the crossings at sf and at ss on 1 V/ms stay listed.
-- **No reassert at ss and 0 C on 1 V/ms** (crossings). ``va`` is still 0.43 V as the falling rail passes 0.5 V (0.28 V on the slow ramp), and the bias leg's picoamps cannot follow a 1 V/ms rail.
-- **Late release on a fast falling rail at ff and 0 C** (crossings, 1 V/ms). The mirror's V_SG sags to about 0.13 V against about 0.2 V at DC on the falling ramp, so K times I_L drops several times and stage B releases only at a 0.5 V rail (hysteresis 358 mV). Stage B alone lags 81 mV on that edge on the schematic (block, n_detector), so the cause is in the mirror's gate, whose charge to vss and to the holder must leave through the cascode. It was not traced further.
-- **The lag rows keep little margin.** The falling lag at ss_cold is 9.5 mV against 10 mV on the extracted core, and 10.8 mV with nominal passives at the same process and temperature (crossings).
-- **Temperature stretch.** The untrimmed shift to 70 C is +101 to +114 mV against the stretch row's 80 mV (sim all, tempco). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
-- **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.27 for the bias leaker, 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 8.5 nA (sim all).
-- **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.
+  Each limiter left a CI row within 0.6 mV of its limit, so the direct capacitor was kept until the third revision replaced it (below).
+- **No reassert at ss and 0 C on 1 V/ms** (first drawn core, crossings). ``va`` was still 0.43 V as the falling rail passed 0.5 V (0.28 V on the slow ramp), and the bias leg's picoamps could not follow a 1 V/ms rail. The third revision's falling mirror and new bias leg did not close it at ss and sf (Open failures, below).
+- **Late release on a fast falling rail at ff and 0 C** (first drawn core, crossings, 1 V/ms). The mirror's V_SG sagged to about 0.13 V against about 0.2 V at DC on the falling ramp, so stage B released only at a 0.5 V rail (hysteresis 358 mV). The gate drag of the third revision fixed it: ff at 0 C on 1 V/ms now reasserts at 0.721 V with 68.2 mV of hysteresis (grid).
+- **The lag rows kept little margin** on the first drawn core (9.5 mV falling at ss_cold). With the third revision the worst lag over the five corners is 9.1 mV, rising at fs (sign-off).
 
 Third revision: every ramp, temperature and process
 ----------------------------------------------------
@@ -165,7 +168,11 @@ The drawn core met every row at tt, ss_cold and ff_hot, but only because CI pair
 - **hold lost to MP6 on the extracted core.** ``hold`` reached only 0.275 V at a 0.35 V rail at tt, 0 C on 1 V/ms, because its wiring to vss and to the mirror gate divided its MIM's coupling to the rail, and MHold then let ``vc`` rise while the mirror gate was still settling (a false release at 0.38 to 0.40 V). ``hold`` is now the outer bus of the core channel, drawn short, and its MIM went from 7 x 7 to 10 x 10 um, which gives 0.307 V at that point and 0.310 V at ss, 0 C on 0.1 V/ms (by-hand deck on the extracted core).
 - **Stage B's lag at fs.** Sizing stage B alone at fs moved the falling lag from 13.5 mV by at most 1.6 mV for each change: MP6 at 0.42/2, 0.42/1 and 0.42/4 um, the finisher at 0.42/1 um, MH's switch at 0.42/0.5 um or of standard Vt, MN2 and MH at 6/1 um (lag at fs). 150 fingers of MN1 with a 0.42/2 um MP6 reached 10.5 mV at 2 nA more current. None was kept, since the gate drag above brought fs to 9.1 and 7.6 mV.
 
-Still open
-----------
+Open failures
+-------------
 
 - **No reassert at slow PMOS, 0 C on 1 V/ms.** At ss and sf at 0 C on 1 V/ms the monitor still does not reassert before the rail has gone (grid). The well charge of the stack is about S·250 fF, 250 pA, against an I_A of some tens of picoamps, and the falling limiter, MP1 and the gate drag together do not bring ``va`` under V_B while the rail is above 0.25 V. The hysteresis and lag are only recorded on 1 V/ms at 0 C, but ``grid_function`` is judged there and stays listed with its figures.
+- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 11 pairings miss them. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (lags of about 200 mV each edge, hysteresis near 445 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (74 to 81 mV rising). There I_A is a few tens of picoamps, and the rising limiter caps the compensation at 0.4·I_A, while a larger rising limiter lets ``va`` ride up with a fast rail at sf. Function holds at each of them, and no release comes early. Each miss is listed in signoff/pending.
+- **Temperature stretch.** The untrimmed shift to 70 C is +101.7 to +138.0 mV over the five corners against the stretch row's 80 mV (sign-off). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
+- **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs of the first stage A, not run again on the 0.5 um fingers). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 14.7 nA (sign-off).
+- **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.
