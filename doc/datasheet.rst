@@ -63,7 +63,7 @@ Operating conditions
      - tied to vrail or vss
      - Static. Never left floating.
 
-The trigger is the rail voltage at the rising half-rail crossing of ``rst_n``, and the reassert level is the rail at its falling crossing. The hysteresis is their difference on the same ramp. Each of the three corners has a ramp of its own: tt at 27 C on 0.1 V/ms, ss_cold (ss, passives high) at 0 C on 0.01 V/ms and ff_hot (ff, passives low) at 70 C on 1 V/ms.
+The trigger is the rail voltage at the rising half-rail crossing of ``rst_n``, and the reassert level is the rail at its falling crossing. The hysteresis is their difference on the same ramp. Each of the five corners has a ramp of its own: tt at 27 C on 0.1 V/ms, ss_cold (ss, passives high) at 0 C on 0.01 V/ms, ff_hot (ff, passives low) at 70 C on 1 V/ms, and sf and fs at 27 C on 0.1 V/ms.
 
 Electrical characteristics
 --------------------------
@@ -129,11 +129,16 @@ The steps at tt are in the trim table above. The step size tracks the process, b
 The ramp and the trigger
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. The capacitor from ``va`` to the rail works the other way on slow devices, so at ss_cold and 0 C code 111 triggers 23 mV early on its ramp (extracted core against a ramp 1000 times slower, run by hand outside CI). The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
+A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. Stage A carries compensation for its own well charge, limited to a share of its leaker current, so it never makes a release early. The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
 
 .. include:: generated/ramp_lag.rst
 
-Slow devices on a fast ramp (ss at 0 C on 1 V/ms) are outside the CI corners. doc/crossings.rst records those cases and signoff/pending lists the ones that fail.
+Ramps, temperatures and processes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. At slow PMOS and 0 C on 1 V/ms the monitor releases once but does not reassert before the rail has gone, and at slow PMOS and 0 C even on 0.1 V/ms it releases and reasserts about 200 mV late. No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
+
+.. include:: generated/grid.rst
 
 No logic
 ~~~~~~~~

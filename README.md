@@ -2,7 +2,7 @@
 
 The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
 
-The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only and the ramp moves each edge by less than 10 mV at every corner. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp, each limited to a share of stage A's leaker current, so the ramp moves each edge by less than 10 mV at every corner and never makes a release early. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
 
 ```
  vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
@@ -26,7 +26,7 @@ The core is a cascade of three generalized voltage detectors, after "A Novel and
 
 ## Results
 
-The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms) and ff_hot (70 C, 1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge). The model row compares the Verilog-A model, fitted at each corner by the model bench from block runs of the extracted core, with the extracted core itself at codes 000 to 111, 0 C and 70 C, on the corner's ramp. Open items and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
+The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms), ff_hot (70 C, 1 V/ms), sf and fs (27 C, 0.1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge), and so are the two grid rows, which ramp code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner: one release and one reassert at each of the 45 points, and no release more than 10 mV before the 0.01 V/ms trigger at the same corner and temperature. The model row compares the Verilog-A model, fitted at each corner by the model bench from block runs of the extracted core, with the extracted core itself at codes 000 to 111, 0 C and 70 C, on the corner's ramp. Open items, the grid points that fail and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
