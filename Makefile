@@ -58,9 +58,9 @@ build/model/rail_monitor.osdi: model/rail_monitor.va
 # model sweeps outside CI: the model bench fits at each corner, then the model alone is swept (doc/model_sweeps.*)
 sweeps: layout model
 	mkdir -p build/sweeps
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --samples 0 -j 3 --out build/sweeps/fit > build/sweeps/fit.out 2>&1 \
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 5 --out build/sweeps/fit > build/sweeps/fit.out 2>&1 \
 		|| { cat build/sweeps/fit.out; exit 1; }
-	$(PYTHON) scripts/model_sweeps.py --fits build/sweeps/fit --corners tt ss_cold ff_hot --out doc/model_sweeps.csv
+	$(PYTHON) scripts/model_sweeps.py --fits build/sweeps/fit --corners tt ss_cold ff_hot sf fs --out doc/model_sweeps.csv
 
 # drawn detector core; CELLS names the folder whose netlists give the device sizes
 CELLS ?= cells
