@@ -83,22 +83,62 @@ Failures met on the extracted core:
 Model
 -----
 
-model/rail_monitor.va is a behavioural model with the transistor top's ports. Stage A is one node ``va``: the stack carries I_A exp((vrail - va - D) / s) against MP1's I_A, with D and s built from a fixed part and one part for each trim pin, and ``va`` carries a capacitance to vss (the stack's well charge) and the MIM capacitance to the rail. Stage B is the node ``vb``, pulled up by the mirror and down by MN2 and MN3 as I exp((va - V_B) / a), with MH's share added through a tanh of ``vc``, so the hysteresis is held by positive feedback and no event is used. A mirror gate node with capacitance to vss gives MPo's extra current on a rising rail. Stage C is the node ``vc`` and the buffer is a tanh of ``vc``. Every current is an exponential that levels off ten e-folds above its threshold, as a device leaving weak inversion does, and every lag comes from ``ddt`` on these nodes.
+model/rail_monitor.va is a behavioural model with the transistor top's ports. Stage A is one node ``va``: the stack carries I_A exp((vrail - va - D) / s) against MP1's I_A, with D and s built from a fixed part and one part for each trim pin, and ``va`` carries a capacitance to vss (the stack's well charge) and its wiring to the rail. The ramp compensation is two limited currents that follow the rail's slope S, taken by ``ddt`` on a node of its own. On a rising rail C_r·S goes into ``va``, levelled off by tanh at k_r·I_A, and on a falling rail C_f·|S| comes out, levelled off at k_f·I_A. Each limit carries MP1's DIBL at the limiter's own V_DS and the usual forward factor, so the injection stops as ``va`` reaches the rail and the drag as it reaches vss. Stage B is the node ``vb``, pulled up by the mirror and down by MN2 and MN3 as I exp((va - V_B) / a), with MH's share added through a tanh of ``vc``, so the hysteresis is held by positive feedback and no event is used. A mirror gate node with capacitance to vss gives MPo's extra current on a rising rail. Stage C is the node ``vc`` and the buffer is a tanh of ``vc``. Every current is an exponential that levels off ten e-folds above its threshold, as a device leaving weak inversion does, and every lag comes from ``ddt`` on these nodes.
 
 The model bench (``scripts/model_bench.py``, bench ``model``) fits it at each corner from block runs of the extracted core, with ``va`` and ``vb`` brought out as ports of a copy of the netlist, at 0 C and 70 C:
 
 - stage C alone: ``vc`` against ``vb`` at a 0.8 V rail gives C's switching level;
 - stage B alone: the current into ``vb``, held at C's switching level, against ``va`` at rails of 0.6, 0.85 and 1.1 V gives V_B (where MN2 and MN3 sink exactly MPo's current), its slope a, K I_L and the MH ratio (with ``vc`` high);
 - stage A alone: the current into ``va``, held at V_B, against the rail at codes 000, 001, 010, 100 and 111 gives D, s and I_A for each code, and MP1's DIBL from ``va`` 0.1 V either side;
-- node capacitances: ``vb`` and ``vc`` by an ac run, and the MIM from ``va`` to the rail with the wiring between them from the netlist;
-- ramps on the corner's slope: A alone at the five codes with B held off, and B and C alone with ``va`` following the rail at each code's drop. scipy fits the capacitance of ``va`` and of ``vb`` (and the mirror gate's, when ``vb``'s measured capacitance does not give B's lag) by integrating the model's equations for one stage.
+- node capacitances: ``vb`` and ``vc`` by an ac run, and ``va``'s wiring to the rail from the netlist;
+- the compensation from the netlist: each MIM by an ac run with its plate's wiring, times the share of its current that the mirror's copy carries (the W/L of the copy over that of every device at the mirror's V_GS), and k_r and k_f as the limiters' fingers over MP1's;
+- ramps on the corner's slope: A alone at the five codes with B held off, and B and C alone with ``va`` following the rail at each code's drop. scipy fits the capacitance of ``va`` (with the compensation in place, so it holds only the wells and ``va``'s load) and of ``vb`` (and the mirror gate's, when ``vb``'s measured capacitance does not give B's lag) by integrating the model's equations for one stage.
 
 Each parameter is then written as a value at 0 C plus a slope in temperature, and each capacitance as a part at code 000 plus one part for each trim pin, by least squares over the five codes. The bench ramps the model and the transistors (the extracted core) at codes 000 to 111, at 0 C and 70 C, on the corner's ramp and prints the error of each and the worst (``model.error_v``). It never uses the whole monitor's trigger in a fit.
+
+The compensation's figures come from the extracted core. The limiters give k_r = 6/15 = 0.4 and k_f = 30/15 = 2.0. The rising copy carries all of its diode's current, but the falling copy shares the MIM's current with the diode at vss and the gate drag, so it carries 1/(2 + 0.105) = 0.475 of it. The fitted ``cap_a`` now holds only what is left of the wells and may fall below zero, as far as ``va`` keeps 1 fF in all, where the mirrors alone lead the stack. A lag missed by more than 1 mV at that floor, or not met below 20 pF, stops the bench. The model bench at the five corners (sign-off configuration, extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - C_r (pF)
+     - C_f (pF)
+     - Worst error (mV)
+     - At
+   * - tt
+     - 0.439
+     - 0.333
+     - 4.6
+     - 011, 0 C
+   * - ss_cold
+     - 0.491
+     - 0.373
+     - 2.9
+     - 011, 0 C
+   * - ff_hot
+     - 0.389
+     - 0.296
+     - 12.0
+     - 011, 0 C
+   * - sf
+     - 0.439
+     - 0.333
+     - 15.1
+     - 101, 0 C
+   * - fs
+     - 0.439
+     - 0.333
+     - 12.0
+     - 011, 0 C
+
+At ff_hot and fs the error sits in stage B, whose lag at 0 C is 28 to 40 mV and does not add up by trim pin (the fit puts codes 000 and 111 on the mirror gate and the middle codes on ``vb``). At sf and 0 C on 0.1 V/ms stage A alone lags 40 mV at code 000 and 301 mV at code 111, since the rising limiter holds the injection at 0.4 I_A, and the fitted ``cap_a`` (348 to 520 fF over the five codes) is not the sum of a part for each pin, so code 101 releases 15 mV early in the model.
 
 Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
 
 - **Stage B's lag could not be one capacitance on ``vb``.** At ff and 0 C on 1 V/ms the transistors lag 40 mV (code 000) to 67 mV (code 111) in stage B alone. A ``vb`` large enough for that cannot follow the rail before the trip, so the model released at a 0.53 to 0.56 V rail (error up to 0.40 V). The transistors' mirror carries more current on the ramp (V_SG 0.209 V against 0.199 V at DC at code 000), so the model's mirror gate got capacitance to vss. ``vb`` keeps the capacitance of its ac run (42 fF at tt), and the gate takes the rest.
 - **A lag fitted at codes 0 and 7 and spread by unit count missed the middle codes.** The lag does not grow with the code: at tt and 0 C it is 11, 24 and 11 mV at codes 000, 011 and 111 (extracted, whole monitor, against a ramp 1000 times slower), because stage A's lead from the MIM grows with the stack and stage B's lag with the rail. The error reached -8.9 mV at code 011 at tt and -9.0 mV at ff_hot. Ramps at codes 001, 010 and 100 as well, with a part for each trim pin, brought the worst error to 4.9 mV at tt, 5.8 mV at ss_cold and 2.6 mV at ff_hot (sign-off, model_trigger).
+- **The fit stopped at sf with "va never reaches V_B on the model's ramp".** The capacitance search tried 20 pF first, and at sf and 0 C on 0.1 V/ms that is 2 nA of S·C against an I_A of 11 pA, so ``va`` never reached V_B before the ramp's end and the integration raised. The search now grows from 0.1 pF and counts a crossing past the end as a lag at the end.
 - **The stack's drop from an exponential fit came out 8 mV high at code 111.** Nine devices in series are not one exponential over a wide window. D is now where the stack's current equals MP1's, and s the logarithmic slope there.
 - **The model's DC balance sat 2 to 4 mV above D at code 000.** Its stack current carries the factor 1 - exp(-x / V_T), which is 0.90 at 70 C for a 67 mV drop. The model's D is taken below the measured balance by s ln of that factor.
 - **ngspice stopped with a time step too small at a 1.76 V rail.** MP6's exponential reached 1e20 times its threshold current. The exponentials now level off at e^10.

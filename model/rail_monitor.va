@@ -5,7 +5,7 @@
 module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
     inout vrail, vss, trim2, trim1, trim0, rst_n;
     electrical vrail, vss, trim2, trim1, trim0, rst_n;
-    electrical va, gate, vb, vc;
+    electrical va, gate, vb, vc, rail_rate;
 
     // Every temperature term is value + tc * (T - 0 C); currents are ln-linear in T.
 
@@ -29,7 +29,7 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
     parameter real leak_a = 1e-12 from (0:inf);        // A, MP1 at va = V_B
     parameter real leak_a_tc = 0;                      // 1/K
     parameter real dibl_a = 0 from [0:inf);            // 1/V, MP1's current against its V_DS
-    parameter real cap_a = 0 from [0:inf);             // F, va to vss at code 000
+    parameter real cap_a = 0;                          // F, va to vss at code 000, may be below zero down to -cap_a_rail
     parameter real cap_a_tc = 0;
     parameter real cap_a_pin0 = 0;                      // F added by trim0's group
     parameter real cap_a_pin0_tc = 0;
@@ -38,6 +38,10 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
     parameter real cap_a_pin2 = 0;
     parameter real cap_a_pin2_tc = 0;
     parameter real cap_a_rail = 0 from [0:inf);        // F, va to vrail
+    parameter real cap_rise = 0 from [0:inf);          // F, rising MIM as copied into va
+    parameter real limit_rise = 0.4 from (0:inf);      // rising limiter's fingers over MP1's
+    parameter real cap_fall = 0 from [0:inf);          // F, falling MIM as copied out of va
+    parameter real limit_fall = 2 from (0:inf);        // falling limiter's fingers over MP1's
 
     // STAGE B
     parameter real threshold_b = 0.5;                  // V, va at B's rising trip, vrail = rail_ref
@@ -86,7 +90,7 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
     parameter real buffer_resistance = 1e6 from (0:inf);
 
     real temp_rise, thermal, rail, bit0, bit1, bit2;
-    real drop, slope, cap_stack, current_a, threshold, swing, ratio;
+    real drop, slope, cap_stack, current_a, rate, inject, drag, threshold, swing, ratio;
     real current_mirror, current_l, held, cap_mirror, current_c_now, cap_node, lift, switch_on;
     real stack, leaker, pull_up, pull_down, up_c, down_c, target;
 
@@ -130,8 +134,10 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
               + bit0 * (slope_pin0 + slope_pin0_tc * temp_rise)
               + bit1 * (slope_pin1 + slope_pin1_tc * temp_rise)
               + bit2 * (slope_pin2 + slope_pin2_tc * temp_rise);
+        // va keeps 1 fF in all, as the fits' own integration does
         cap_stack = max(cap_a + cap_a_tc * temp_rise + bit0 * (cap_a_pin0 + cap_a_pin0_tc * temp_rise)
-                        + bit1 * (cap_a_pin1 + cap_a_pin1_tc * temp_rise) + bit2 * (cap_a_pin2 + cap_a_pin2_tc * temp_rise), 0);
+                        + bit1 * (cap_a_pin1 + cap_a_pin1_tc * temp_rise) + bit2 * (cap_a_pin2 + cap_a_pin2_tc * temp_rise),
+                        1e-15 - cap_a_rail);
         threshold = threshold_b + threshold_b_tc * temp_rise
                   + (threshold_b_rail + threshold_b_rail_tc * temp_rise) * (rail - rail_ref)
                   + (threshold_b_rail2 + threshold_b_rail2_tc * temp_rise) * (rail - rail_ref) * (rail - rail_ref);
@@ -141,6 +147,18 @@ module rail_monitor(vrail, vss, trim2, trim1, trim0, rst_n);
         leaker = current_a * bounded(dibl_a * (V(va, vss) - threshold)) * forward(V(va, vss) / thermal);
         I(vrail, va) <+ stack + cap_a_rail * ddt(V(vrail, va));
         I(va, vss) <+ leaker + cap_stack * ddt(V(va, vss));
+
+        // RAMP COMPENSATION
+        // The rail's slope is taken on its own node in V/ms, because ddt may only be contributed
+        // linearly. Each mirror passes S times its MIM up to what its V_GS = 0 limiter leaks.
+        I(rail_rate, vss) <+ V(rail_rate, vss) - ddt(1e-3 * V(vrail, vss));
+        rate = 1e3 * V(rail_rate, vss);
+        inject = limit_rise * current_a * tanh(cap_rise * max(rate, 0) / (limit_rise * current_a))
+               * bounded(dibl_a * (V(vrail, va) - threshold)) * forward(V(vrail, va) / thermal);
+        drag = limit_fall * current_a * tanh(cap_fall * max(-rate, 0) / (limit_fall * current_a))
+             * bounded(dibl_a * (V(va, vss) - threshold)) * forward(V(va, vss) / thermal);
+        I(vrail, va) <+ inject;
+        I(va, vss) <+ drag;
 
         // STAGE B: mirrored leaker against MN2 over MN3, MH joined by vc
         current_mirror = mirror_current * exp(mirror_current_tc * temp_rise);

@@ -45,15 +45,26 @@ def block_figures(folder, header, netlist, netlist_text, temp, slope):
     columns = waveforms.read_wrdata(folder / "stage_a.dat", ["v(sweep)", *names])
     stage_a = blocks.stage_a_figures(columns[0], columns[1:], thermal)
 
-    mim = blocks.mim_lines(netlist_text)
-    text, count = blocks.capacitance_deck(header, netlist, temp, threshold_c, mim)
+    mirrors = blocks.compensation_netlist(netlist_text)
+    groups = [("va", "vrail"), (mirrors["plate_rise"], "vss"), (mirrors["plate_fall"], "vrail")]
+    mims = [blocks.mim_lines(netlist_text, *group) for group in groups]
+    if not mims[1] or not mims[2]:
+        raise MeasurementError(f"the compensation has no MIM on {mirrors['plate_rise']} or {mirrors['plate_fall']}")
+    text, count = blocks.capacitance_deck(header, netlist, temp, threshold_c, sum(mims, []))
     log = blocks.simulate(folder, "capacitance", text)
     capacitances = [-blocks.printed(log, f"c{index}") for index in range(count)]
     current_c = blocks.printed(log, "current_c")
     if min(capacitances) <= 0 or current_c <= 0:
         raise MeasurementError(f"a node capacitance or MP5's current is not positive: {capacitances}, {current_c}")
     cap_b, cap_c = capacitances[:2]
-    cap_a_rail = sum(capacitances[2:]) + blocks.wire_capacitance(netlist_text, "va", "vrail")
+    plates = []
+    start = 2
+    for group, lines in zip(groups, mims):
+        plates.append(sum(capacitances[start:start + len(lines)]) + blocks.wire_capacitance(netlist_text, *group))
+        start += len(lines)
+    cap_a_rail = plates[0]
+    cap_rise = mirrors["share_rise"] * plates[1]
+    cap_fall = mirrors["share_fall"] * plates[2]
 
     def threshold(rail):
         offset = rail - stage_b["rail_ref"]
@@ -66,7 +77,8 @@ def block_figures(folder, header, netlist, netlist_text, temp, slope):
     rail, *waves = waveforms.read_wrdata(folder / "ramps.dat", probes)
 
     stage = {"leak_a": stage_a["leak_a"], "dibl_a": stage_a["dibl_a"], "cap_a_rail": cap_a_rail, "thermal": thermal,
-             "threshold": threshold, "swing_b": stage_b["swing_b"], "mirror_current": stage_b["mirror_current"],
+             "threshold": threshold, "cap_rise": cap_rise, "limit_rise": mirrors["limit_rise"], "cap_fall": cap_fall,
+             "limit_fall": mirrors["limit_fall"], "swing_b": stage_b["swing_b"], "mirror_current": stage_b["mirror_current"],
              "hysteresis_ratio": stage_b["hysteresis_ratio"], "cap_c": cap_c, "current_c": current_c,
              "threshold_c": threshold_c}
     slope_v_per_s = slope * 1e3
@@ -78,13 +90,17 @@ def block_figures(folder, header, netlist, netlist_text, temp, slope):
         lag_a = blocks.stack_crossing(rail, va_a, threshold) - dc_rail
         release_rail, release_va = blocks.release_crossing(rail, va_b, vc_b)
         lag_b = release_va - threshold(release_rail)
-        cap_ground, met_a = fit.fit_stack_capacitance(stage, code_fit["drop"], code_fit["slope"], lag_a, slope_v_per_s)
+        try:
+            cap_ground = fit.fit_stack_capacitance(stage, code_fit["drop"], code_fit["slope"], lag_a, slope_v_per_s)
+        except ValueError as error:
+            raise MeasurementError(f"code {code:03b} at {temp} C: {error}") from error
         cap_node, cap_gate, met_b = fit.fit_stage_b(stage, code_fit["drop"], lag_b, slope_v_per_s, cap_b)
-        lags[code] = {"lag_a": lag_a, "lag_b": lag_b, "cap_a": cap_ground, "cap_a_met": met_a, "cap_b": cap_node,
+        lags[code] = {"lag_a": lag_a, "lag_b": lag_b, "cap_a": cap_ground, "cap_b": cap_node,
                       "cap_gate": cap_gate, "cap_b_met": met_b, "rail": dc_rail}
 
     return {"temp": temp, "threshold_c": threshold_c, "stage_b": stage_b, "stage_a": stage_a, "cap_b": cap_b,
-            "cap_c": cap_c, "current_c": current_c, "cap_a_rail": cap_a_rail, "lags": lags}
+            "cap_c": cap_c, "current_c": current_c, "cap_a_rail": cap_a_rail, "cap_rise": cap_rise,
+            "cap_fall": cap_fall, "mirrors": mirrors, "lags": lags}
 
 
 # MODEL PARAMETERS
@@ -130,6 +146,10 @@ def model_parameters(figures):
     params["dibl_a"] = sum(each(lambda figure: figure["stage_a"]["dibl_a"])) / len(figures)
     params |= pin_terms(figures, "cap_a")
     params["cap_a_rail"] = sum(each(lambda figure: figure["cap_a_rail"])) / len(figures)
+    for name in ("cap_rise", "cap_fall"):
+        params[name] = sum(each(lambda figure: figure[name])) / len(figures)
+    for name in ("limit_rise", "limit_fall"):
+        params[name] = figures[0]["mirrors"][name]
 
     params |= linear(each(lambda figure: figure["stage_b"]["threshold_b"]), "threshold_b")
     for name in ("threshold_b_rail", "threshold_b_rail2"):

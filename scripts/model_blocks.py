@@ -64,6 +64,69 @@ def wire_capacitance(netlist_text, node_a, node_b):
                if words[0].startswith("c") and len(words) >= 4 and {words[1], words[2]} == {node_a, node_b})
 
 
+def transistors(netlist_text):
+    """MOS devices of detector_core as (drain, gate, source, model, W/L times m)."""
+    found = []
+    for words in core_lines(netlist_text):
+        if not words[0].startswith("x") or len(words) < 6 or "fet" not in words[5]:
+            continue
+        params = dict(re.findall(r"(\w+)=([^\s]+)", " ".join(words[6:])))
+        if "w" not in params or "l" not in params:
+            raise MeasurementError(f"{words[0]} has no w or l")
+        count = spice_number(params.get("m", "1"))
+        found.append((words[1], words[2], words[3], words[5], count * spice_number(params["w"]) / spice_number(params["l"])))
+    return found
+
+
+def only(nodes, what):
+    if len(nodes) != 1:
+        raise MeasurementError(f"the core has {len(nodes)} {what}, not one: {sorted(nodes)}")
+    return nodes.pop()
+
+
+def compensation_netlist(netlist_text):
+    """The ramp compensation's mirrors as drawn: each limiter's W/L over MP1's, the share of each MIM's
+    current that its copy carries, and the plate nets of the rising and falling MIMs.
+
+    MP1 is the lvt PMOS at V_GS = 0 from va to vss. The rising limiter is the one from its mirror's
+    output into va, the falling limiter the one from va into its mirror's output.
+    """
+    devices = transistors(netlist_text)
+    lvt = [device for device in devices if "pfet_01v8_lvt" in device[3] and device[0] != device[2]]
+    leaker = sum(ratio for drain, gate, source, _, ratio in lvt if gate == "va" and {drain, source} == {"va", "vss"})
+    if leaker <= 0:
+        raise MeasurementError("the core has no MP1 (lvt PMOS from va to vss with its gate at va)")
+
+    rising_out = only({gate for drain, gate, source, _, _ in lvt
+                       if "va" in (drain, source) and gate in (drain, source) and gate != "va"}, "rising limiters")
+    falling_out = only({({drain, source} - {"va"}).pop() for drain, gate, source, _, _ in lvt
+                        if gate == "va" and "va" in (drain, source) and not {drain, source} & {"vss"}}
+                       - {"va"}, "falling limiters")
+    limit_rise = sum(ratio for drain, gate, source, _, ratio in lvt
+                     if gate == rising_out and {drain, source} == {"va", rising_out}) / leaker
+    limit_fall = sum(ratio for drain, gate, source, _, ratio in lvt
+                     if gate == "va" and {drain, source} == {"va", falling_out}) / leaker
+
+    pmos = [device for device in devices if "pfet" in device[3] and "lvt" not in device[3]]
+    copies = [device for device in pmos if rising_out in (device[0], device[2]) and "vrail" in (device[0], device[2])]
+    plate_rise = only({device[1] for device in copies}, "rising mirror gates")
+    diode = sum(ratio for drain, gate, source, _, ratio in pmos
+                if gate == plate_rise and {drain, source} == {plate_rise, "vrail"})
+    if diode <= 0:
+        raise MeasurementError(f"the rising mirror has no diode on {plate_rise}")
+    share_rise = sum(device[4] for device in copies) / diode
+
+    nmos = [device for device in devices if "nfet" in device[3]]
+    copies = [device for device in nmos if falling_out in (device[0], device[2]) and device[1] == "vss"]
+    plate_fall = only({({device[0], device[2]} - {falling_out}).pop() for device in copies}, "falling mirror sources")
+    sharing = sum(ratio for drain, gate, source, _, ratio in nmos
+                  if gate == "vss" and plate_fall in (drain, source) and drain != source)
+    share_fall = sum(device[4] for device in copies) / sharing
+
+    return {"limit_rise": limit_rise, "limit_fall": limit_fall, "share_rise": share_rise, "share_fall": share_fall,
+            "plate_rise": plate_rise, "plate_fall": plate_fall}
+
+
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
 
@@ -279,7 +342,7 @@ def capacitance_deck(header, netlist, temp, switch_c, mim):
     control += [f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"] + [f"let c{index} = imag({probe}) / (2 * pi * {AC_HZ:g})"
                                                     for index, probe in enumerate(probes)]
     control += [f"print {' '.join(f'c{index}' for index in range(len(probes)))}"]
-    return deck("Node capacitances of vb and vc, and va's MIM", header, netlist, temp, body, control), len(probes)
+    return deck("Node capacitances of vb and vc, and the MIMs of va and the compensation", header, netlist, temp, body, control), len(probes)
 
 
 def printed(log, name):

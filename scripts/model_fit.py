@@ -31,21 +31,45 @@ def bounded(x):
 
 # STAGE A
 
-def stage_a_lag(stage, code_drop, code_slope, cap_ground, slope_v_per_s, top=1.3):
+def limited(cap, rate, limit):
+    """Current S·C of a MIM's mirror, levelled off at its limiter's leakage by tanh."""
+    if limit <= 0:
+        raise ValueError(f"a compensation limiter leaks {limit:g} A, not a positive current")
+    return limit * math.tanh(cap * max(rate, 0.0) / limit)
+
+
+def compensation(stage, rail, va, rate):
+    """Net current the ramp compensation puts into va: the rising mirror's in, the falling mirror's out.
+
+    stage holds leak_a, dibl_a, thermal, threshold, and cap_rise, limit_rise, cap_fall, limit_fall, where
+    each limit is the limiter's share of MP1's fingers.
+    """
+    leak, dibl, thermal, threshold = stage["leak_a"], stage["dibl_a"], stage["thermal"], stage["threshold"](rail)
+    inject = limited(stage["cap_rise"], rate, stage["limit_rise"] * leak) \
+        * bounded(dibl * (rail - va - threshold)) * forward((rail - va) / thermal)
+    drag = limited(stage["cap_fall"], -rate, stage["limit_fall"] * leak) \
+        * bounded(dibl * (va - threshold)) * forward(va / thermal)
+    return inject - drag
+
+
+def stage_a_lag(stage, code_drop, code_slope, cap_ground, slope_v_per_s, top=1.3, ceiling=False):
     """Rail at which va reaches V_B on the ramp less the rail at which it does at DC.
 
-    stage holds leak_a, dibl_a, cap_a_rail, thermal, threshold (V_B as a function of the rail).
+    stage holds leak_a, dibl_a, cap_a_rail, thermal, threshold (V_B as a function of the rail) and the
+    compensation's terms. Where va never reaches V_B below top, ceiling=True gives the lag at top.
     """
     leak, dibl, cap_rail, thermal = stage["leak_a"], stage["dibl_a"], stage["cap_a_rail"], stage["thermal"]
     threshold = stage["threshold"]
     total = max(cap_ground + cap_rail, CAP_FLOOR)
+    dc_rail = dc_trigger(threshold, balance(code_drop, code_slope, thermal))
 
     def derivative(time, state):
         rail = slope_v_per_s * time
         va = state[0]
         stack = leak * bounded((rail - va - code_drop) / code_slope) * forward((rail - va) / thermal)
         leaker = leak * bounded(dibl * (va - threshold(rail))) * forward(va / thermal)
-        return [(stack - leaker + cap_rail * slope_v_per_s) / total]
+        pushed = compensation(stage, rail, va, slope_v_per_s)
+        return [(stack - leaker + pushed + cap_rail * slope_v_per_s) / total]
 
     def reached(time, state):
         return state[0] - threshold(slope_v_per_s * time)
@@ -55,9 +79,13 @@ def stage_a_lag(stage, code_drop, code_slope, cap_ground, slope_v_per_s, top=1.3
     end = top / slope_v_per_s
     result = solve_ivp(derivative, (0, end), [0.0], method="BDF", events=reached, t_eval=[],
                        max_step=0.5e-3 / slope_v_per_s, rtol=1e-6, atol=1e-9)
+    if not result.success:
+        raise ValueError(f"the stage A integration failed: {result.message}")
     if not len(result.t_events[0]):
+        if ceiling:
+            return top - dc_rail
         raise ValueError("va never reaches V_B on the model's ramp")
-    return slope_v_per_s * result.t_events[0][0] - dc_trigger(threshold, balance(code_drop, code_slope, thermal))
+    return slope_v_per_s * result.t_events[0][0] - dc_rail
 
 
 def balance(code_drop, code_slope, thermal):
@@ -70,16 +98,33 @@ def dc_trigger(threshold, drop):
     return brentq(lambda rail: rail - drop - threshold(rail), 0.0, 3.0)
 
 
-def fit_stack_capacitance(stage, code_drop, code_slope, lag, slope_v_per_s, limit=20e-12):
-    """Capacitance from va to vss that gives the stack's measured lag, and whether it met the lag or was held at 0."""
-    def error(cap):
-        return stage_a_lag(stage, code_drop, code_slope, cap, slope_v_per_s) - lag
+def fit_stack_capacitance(stage, code_drop, code_slope, lag, slope_v_per_s, start=0.1e-12, limit=20e-12, top=1.3,
+                          tolerance=1e-3):
+    """Capacitance from va to vss that gives the stack's measured lag, with the compensation's terms in place.
 
-    if error(0.0) >= 0:
-        return 0.0, False
-    if error(limit) < 0:
-        return limit, False
-    return brentq(error, 0.0, limit, xtol=1e-17), True
+    It may fall below zero as far as va keeps CAP_FLOOR in all, where the compensation alone leads more
+    than the stack lags. A lag that even that misses by up to tolerance takes the floor, and any other
+    lag outside the range fails.
+    """
+    def error(cap):
+        return stage_a_lag(stage, code_drop, code_slope, cap, slope_v_per_s, top=top, ceiling=True) - lag
+
+    dc_rail = dc_trigger(stage["threshold"], balance(code_drop, code_slope, stage["thermal"]))
+    if not lag < top - dc_rail:
+        raise ValueError(f"stage A's measured lag {lag * 1e3:.1f} mV reaches the end of the ramp")
+    low = CAP_FLOOR - stage["cap_a_rail"]
+    miss = error(low)
+    if miss > tolerance:
+        raise ValueError(f"stage A lags {lag * 1e3:.1f} mV, less than the model gives with va at "
+                         f"{CAP_FLOOR:g} F ({(miss + lag) * 1e3:.1f} mV)")
+    if miss >= 0:
+        return low
+    high = max(start, low)
+    while error(high) < 0:
+        if high >= limit:
+            raise ValueError(f"stage A lags {lag * 1e3:.1f} mV, more than the model gives with {limit:g} F on va")
+        low, high = high, min(2 * high, limit)
+    return brentq(error, low, high, xtol=1e-17)
 
 
 # STAGES B AND C

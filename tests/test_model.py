@@ -185,8 +185,15 @@ def test_release_crossing_fails_without_a_release():
 
 # MODEL EQUATIONS
 
+def plain_stage(**terms):
+    """Stage A's figures with the compensation off unless given."""
+    stage = {"leak_a": 3e-10, "dibl_a": 0.0, "cap_a_rail": 0.0, "thermal": THERMAL_0C, "threshold": lambda rail: 0.5,
+             "cap_rise": 0.0, "limit_rise": 0.4, "cap_fall": 0.0, "limit_fall": 2.0}
+    return stage | terms
+
+
 def test_stage_a_lag_follows_the_charging_term():
-    stage = {"leak_a": 3e-10, "dibl_a": 0.0, "cap_a_rail": 0.0, "thermal": THERMAL_0C, "threshold": lambda rail: 0.5}
+    stage = plain_stage()
     slope_v_per_s = 100.0
     for cap in (2e-13, 4e-13):
         expected = 0.033 * math.log(1 + slope_v_per_s * cap / 3e-10)
@@ -194,10 +201,106 @@ def test_stage_a_lag_follows_the_charging_term():
 
 
 def test_stage_a_capacitance_fit_returns_the_capacitance_of_its_lag():
-    stage = {"leak_a": 3e-10, "dibl_a": 0.0, "cap_a_rail": 0.0, "thermal": THERMAL_0C, "threshold": lambda rail: 0.5}
+    stage = plain_stage()
     lag = fit.stage_a_lag(stage, 0.067, 0.033, 3e-13, 100.0)
-    cap, met = fit.fit_stack_capacitance(stage, 0.067, 0.033, lag, 100.0)
-    assert met and cap == pytest.approx(3e-13, rel=1e-3)
+    assert fit.fit_stack_capacitance(stage, 0.067, 0.033, lag, 100.0) == pytest.approx(3e-13, rel=1e-3)
+
+
+# RAMP COMPENSATION
+
+def test_compensation_netlist_counts_fingers_and_shares():
+    mirrors = blocks.compensation_netlist((CASES / "model" / "compensation.spice").read_text())
+    assert mirrors["limit_rise"] == pytest.approx(2 / 4)
+    assert mirrors["limit_fall"] == pytest.approx(8 / 4)
+    assert mirrors["share_rise"] == pytest.approx(0.5)
+    assert mirrors["share_fall"] == pytest.approx(1 / (2 + 0.105))
+    assert (mirrors["plate_rise"], mirrors["plate_fall"]) == ("xa_r", "f")
+
+
+@pytest.mark.parametrize("missing", [("X1 ", "X2 ", "X3 "), ("X5 ", "X6 "), ("X8 ", "X9 "), ("X10 ",), ("X11 ",),
+                                     ("X14 ",)])
+def test_compensation_netlist_fails_without_a_part(missing):
+    text = (CASES / "model" / "compensation.spice").read_text()
+    lines = [line for line in text.split("\n") if not line.startswith(missing)]
+    with pytest.raises(MeasurementError):
+        blocks.compensation_netlist("\n".join(lines))
+
+
+def test_compensation_netlist_fails_on_two_rising_limiters_or_a_garbled_size():
+    text = (CASES / "model" / "compensation.spice").read_text()
+    second = "X20 xa_k xa_k va xa_k sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5\n.ends"
+    with pytest.raises(MeasurementError):
+        blocks.compensation_netlist(text.replace(".ends", second))
+    with pytest.raises(MeasurementError):
+        blocks.compensation_netlist(text.replace("w=2.9 l=0.5 m=6", "w=abc l=0.5 m=6"))
+
+
+RISING = plain_stage(cap_rise=0.4e-12, limit_rise=0.4, cap_fall=0.3e-12, limit_fall=2.0)
+
+
+def test_compensation_below_its_limits_is_the_mims_current():
+    # 10 V/s: 4 pA against a 120 pA limit in, 3 pA against 600 pA out
+    assert fit.compensation(RISING, 1.0, 0.5, 10.0) == pytest.approx(0.4e-12 * 10, rel=1e-3)
+    assert fit.compensation(RISING, 1.0, 0.5, -10.0) == pytest.approx(-0.3e-12 * 10, rel=1e-3)
+
+
+def test_compensation_levels_off_at_each_limiters_share():
+    assert fit.compensation(RISING, 1.0, 0.5, 1e5) == pytest.approx(0.4 * 3e-10, rel=1e-3)
+    assert fit.compensation(RISING, 1.0, 0.5, -1e5) == pytest.approx(-2.0 * 3e-10, rel=1e-3)
+    knee = fit.compensation(RISING, 1.0, 0.5, 0.4 * 3e-10 / 0.4e-12)
+    assert knee == pytest.approx(0.4 * 3e-10 * math.tanh(1), rel=1e-6)
+
+
+def test_compensation_needs_headroom_and_a_real_limiter():
+    assert fit.compensation(RISING, 0.5, 0.5, 1e3) == pytest.approx(0.0, abs=1e-18)
+    assert fit.compensation(RISING, 1.0, 0.0, -1e3) == pytest.approx(0.0, abs=1e-18)
+    with pytest.raises(ValueError):
+        fit.compensation(RISING | {"limit_rise": 0.0}, 1.0, 0.5, 1e3)
+    with pytest.raises(KeyError):
+        fit.compensation({key: value for key, value in RISING.items() if key != "cap_fall"}, 1.0, 0.5, -1e3)
+
+
+def test_rising_compensation_leads_the_stack():
+    # below its limit the rising mirror puts in what the same capacitance to vss takes out
+    plain = fit.stage_a_lag(plain_stage(), 0.2, 0.05, 2e-13, 100.0)
+    led = fit.stage_a_lag(plain_stage(cap_rise=2e-13, limit_rise=100.0), 0.2, 0.05, 2e-13, 100.0)
+    held = fit.stage_a_lag(plain_stage(cap_rise=2e-13, limit_rise=0.01), 0.2, 0.05, 2e-13, 100.0)
+    assert plain > 0.002
+    assert abs(led) < 0.1 * plain
+    assert held > 0.8 * plain
+
+
+def test_stack_capacitance_below_zero_where_the_compensation_leads():
+    stage = plain_stage(cap_a_rail=5e-14, cap_rise=1e-13)
+    lag = fit.stage_a_lag(stage, 0.2, 0.05, -3e-14, 100.0)
+    assert fit.fit_stack_capacitance(stage, 0.2, 0.05, lag, 100.0) == pytest.approx(-3e-14, rel=1e-2)
+
+
+def test_stack_capacitance_fit_fails_out_of_reach():
+    stage = plain_stage(cap_rise=1e-13)
+    with pytest.raises(ValueError):
+        fit.fit_stack_capacitance(stage, 0.2, 0.05, -0.2, 100.0)
+    with pytest.raises(ValueError):
+        fit.fit_stack_capacitance(stage, 0.2, 0.05, 0.45, 100.0)
+    with pytest.raises(ValueError):
+        fit.fit_stack_capacitance(stage, 0.2, 0.05, 2.0, 100.0)
+
+
+def test_stack_capacitance_takes_the_floor_within_its_tolerance():
+    stage = plain_stage(cap_a_rail=5e-14, cap_rise=1e-13)
+    floor = fit.CAP_FLOOR - 5e-14
+    lag = fit.stage_a_lag(stage, 0.2, 0.05, floor, 100.0)
+    assert fit.fit_stack_capacitance(stage, 0.2, 0.05, lag - 0.5e-3, 100.0) == pytest.approx(floor)
+    with pytest.raises(ValueError):
+        fit.fit_stack_capacitance(stage, 0.2, 0.05, lag - 1.5e-3, 100.0)
+
+
+def test_lag_past_the_ramp_is_capped_only_on_request():
+    stage = plain_stage()
+    with pytest.raises(ValueError):
+        fit.stage_a_lag(stage, 0.2, 0.2, 1e-9, 100.0)
+    top_lag = fit.stage_a_lag(stage, 0.2, 0.2, 1e-9, 100.0, ceiling=True)
+    assert top_lag == pytest.approx(1.3 - fit.dc_trigger(stage["threshold"], fit.balance(0.2, 0.2, THERMAL_0C)))
 
 
 def test_dc_trigger_solves_the_rail():
