@@ -18,7 +18,7 @@ The hysteresis switch is an lvt 1/0.5 um device, so MH joins while ``vc`` is sti
 
 Stage C is unchanged. Its switching level is the rail less 0.33 to 0.38 V, and it follows B within 1 mV on both edges at tt, ss_cold and ff_hot (block, n_detector).
 
-Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.4 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.65 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes the same current out of ``va`` through a limiter of 30 fingers, and a 0.42/4 um copy takes about a tenth of it out of the mirror's gate in stage B. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision, below). A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``. An lvt leaker of 13/0.5 um holds that gate at ground otherwise.
+Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.4 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.65 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes its share out of ``va`` through a limiter of 30 fingers, and a 0.42/4 um copy takes a share out of the mirror's gate in stage B. The three NMOS sit at one V_GS, so the MIM's current splits between them and the copy on ``va`` carries about 0.48 of it. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision, below). A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``. An lvt leaker of 13/0.5 um holds that gate at ground otherwise.
 
 The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
 
@@ -94,7 +94,7 @@ model/rail_monitor.va is a behavioural model with the transistor top's ports. St
 The model bench (``scripts/model_bench.py``, bench ``model``) fits it at each corner from block runs of the extracted core, with ``va`` and ``vb`` brought out as ports of a copy of the netlist, at 0 C and 70 C:
 
 - stage C alone: ``vc`` against ``vb`` at a 0.8 V rail gives C's switching level;
-- stage B alone: the current into ``vb``, held at C's switching level, against ``va`` at rails of 0.6, 0.85 and 1.1 V gives V_B (where MN2 and MN3 sink exactly MPo's current), its slope a, K I_L and the MH ratio (with ``vc`` high);
+- stage B alone: the current into ``vb``, held at C's switching level, against ``va`` at rails of 0.7, 0.85 and 1.0 V gives V_B (where MN2 and MN3 sink exactly MPo's current), its slope a, K I_L and the MH ratio (with ``vc`` high);
 - stage A alone: the current into ``va``, held at V_B, against the rail at codes 000, 001, 010, 100 and 111 gives D, s and I_A for each code, and MP1's DIBL from ``va`` 0.1 V either side;
 - node capacitances: ``vb`` and ``vc`` by an ac run, and ``va``'s wiring to the rail from the netlist;
 - the compensation from the netlist: each MIM by an ac run with its plate's wiring, times the share of its current that the mirror's copy carries (the W/L of the copy over that of every device at the mirror's V_GS), and k_r and k_f as the limiters' fingers over MP1's;
@@ -198,12 +198,12 @@ Third revision: every ramp, temperature and process
 
 The drawn core met every row at tt, ss_cold and ff_hot, but only because CI paired slow devices with the slow ramp and fast devices with the fast one. The grid bench (``grid_function`` and ``grid_early``, code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner) and sf and fs as CI corners showed where it broke. "Grid" below names ``signoff sim signoff/rail_monitor.toml grid`` at the corner and point given, on the extracted core, and "lag" the lag bench at the five corners on the extracted core.
 
-- **The capacitor on va outran stage A's leaker.** With the direct 2.0 pF MIM from ``va`` to the rail, ``va`` rode up with the rail before the stack conducted wherever S·C exceeded I_A. sf at 27 C on 0.1 V/ms released 91 mV early (hysteresis -54.7 mV), and tt at 0 C on 1 V/ms released at a 0.369 V rail (grid). The capacitor did not compensate the wells in a steady way at all. While ``va`` follows the rail, the MIM carries only C·S times the drop's small rise with the rail, and most of its effect was the tail of that early ride, which decays over S·C·N·n·V_T/I_A of rail. That tail matched the wells at ss_cold by chance. Fix: 2.9 x 0.5 um fingers (15 a unit, 8 in the fixed segment, 15 in MP1), which double I_A for the same wells, and two current mirrors driven by MIMs in place of the direct capacitor. On a rising rail a 0.4 pF MIM to vss draws S·C through a standard PMOS diode from the rail, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0. On a falling rail a 0.65 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss, and a standard NMOS with its gate at vss copies that current out of ``va`` through a limiter of 30 fingers. Both mirrors are off at DC, so the trim and the DC trigger do not see them. The lags at the five corners are 3.5 to 9.1 mV rising and 3.4 to 8.6 mV falling (lag), and no release on the grid comes more than 2 mV early.
+- **The capacitor on va outran stage A's leaker.** With the direct 2.0 pF MIM from ``va`` to the rail, ``va`` rode up with the rail before the stack conducted wherever S·C exceeded I_A. sf at 27 C on 0.1 V/ms released 91 mV early (hysteresis -54.7 mV), and tt at 0 C on 1 V/ms released at a 0.369 V rail (grid). The capacitor did not compensate the wells in a steady way at all. While ``va`` follows the rail, the MIM carries only C·S times the drop's small rise with the rail, and most of its effect was the tail of that early ride, which decays over S·C·N·n·V_T/I_A of rail. That tail matched the wells at ss_cold by chance. Fix: 2.9 x 0.5 um fingers (15 a unit, 8 in the fixed segment, 15 in MP1), which double I_A for the same wells, and two current mirrors driven by MIMs in place of the direct capacitor. On a rising rail a 0.4 pF MIM to vss draws S·C through a standard PMOS diode from the rail, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0. On a falling rail a 0.65 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss, and a standard NMOS with its gate at vss copies about half of that current out of ``va`` through a limiter of 30 fingers. Both mirrors are off at DC, so the trim and the DC trigger do not see them. The lags at the five corners are 3.5 to 9.1 mV rising and 3.4 to 8.6 mV falling (lag), and no release on the grid comes more than 2 mV early.
 - **The schematic hid the wells.** On the schematic the direct 0.3 pF capacitor gave sf 5.0 and 5.9 mV of lag, and the same netlist extracted gave 32.9 and 37.4 mV (lag at sf). The kit's PMOS model has no n-well to substrate junction, so only the extracted core shows the well charge, and even the extracted wells with their own coupling added to the schematic by hand gave 13.4 and 14.9 mV. Every size of the compensation was set on the extracted core.
 - **A limiter alone dragged the falling edge.** The capacitor fed through one V_GS = 0 limiter (4 or 8 of MP1's fingers, with or without a lvt clamp from its plate to vss) kept ``va`` from riding up (sf trigger within 2 to 16 mV of DC), but its plate rode at the rail, so it still pushed current into ``va`` on the falling rail: 40.4, 25.2 and 17.9 mV of falling lag at sf for the three versions (lag). The separate falling mirror fixed it.
 - **The compensation first overshot at sf.** With 0.7 and 0.8 pF and limiters of 8 fingers both edges led at sf by 8.7 and 9.1 mV, so the ramp hysteresis fell to 10.6 mV against 20 mV (lag and core_hysteresis at sf). At sf the rising current is set by the limiter, not by the capacitor: 0.55 pF gave the same -9.1 mV. The rising limiter went to 6 fingers (+1.9 mV), and the rising MIM to 0.4 pF, since 0.55 pF led by 12.1 mV at sf, 70 C on 1 V/ms (grid).
 - **va stayed above a fast falling rail at slow PMOS.** At sf and 0 C on 0.1 V/ms the stack's own well charge flows down into ``va`` faster than MP1 and an 8-finger falling limiter can sink it, and ``va`` stayed 0.2 V above the rail until the rail had gone, so the monitor never reasserted (grid). Three attempts did not help: falling limiters of 15 and 20 fingers, an lvt NMOS from ``va`` to the rail (4/0.5 and 10/0.15 um) that conducts once ``va`` passes the rail (``va`` still sat 0.1 V above it), and a stronger pull-down on the falling-rail detector (it never fired, because its sense PMOS drains ``held`` into the reset leaker at sf). A falling limiter of 30 fingers, twice MP1, sinks the charge, and sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms now reassert (grid). The rising side keeps its 6 fingers, so the ripple bench still gives one edge at every corner.
-- **The mirror's gate could not follow a fast falling rail.** At tt and 0 C on 1 V/ms the gate carries about 70 fF to vss and to nodes that do not follow the rail, against I_L of tens of picoamps, so it stayed near the rail, MPr's V_SG fell to 0.12 V, K·I_L collapsed, ``vb`` never rose and the monitor never reasserted (grid, with the mirror gate probed). The falling mirror's plate ``f`` is brought into stage B, and a 0.42/4 um standard NMOS with its gate at vss copies about a tenth of the falling-rail current out of the gate. It is off at DC and on a rising rail. tt, fs and ff at 0 C on 1 V/ms now reassert, and the falling lag at fs fell from 13.7 to 7.6 mV (lag).
+- **The mirror's gate could not follow a fast falling rail.** At tt and 0 C on 1 V/ms the gate carries about 70 fF to vss and to nodes that do not follow the rail, against I_L of tens of picoamps, so it stayed near the rail, MPr's V_SG fell to 0.12 V, K·I_L collapsed, ``vb`` never rose and the monitor never reasserted (grid, with the mirror gate probed). The falling mirror's plate ``f`` is brought into stage B, and a 0.42/4 um standard NMOS with its gate at vss copies about a twentieth of the falling-rail current out of the gate. It is off at DC and on a rising rail. tt, fs and ff at 0 C on 1 V/ms now reassert, and the falling lag at fs fell from 13.7 to 7.6 mV (lag).
 - **The cascode bias followed a fast falling rail.** Its lvt leaker at V_GS = 0 carried about 0.5 pA at tt and 0 C against about 17 fF to the rail, so the bias fell with the rail and MN1's drain discharged into MN1. A copy of MPr into one standard 2/0.5 um diode now carries the bias current. It holds MN1's drain at 146 mV at tt, 108 mV at sf, 128 mV at ss and 0 C and 168 mV at ff and 70 C at code 000's release (block, n_detector_release). A 4/0.5 um or wider diode leaves MN1 under 4·V_T at sf. The fs falling lag fell from 20.5 to 13.2 mV with it (lag).
 - **hold lost to MP6 on the extracted core.** ``hold`` reached only 0.275 V at a 0.35 V rail at tt, 0 C on 1 V/ms, because its wiring to vss and to the mirror gate divided its MIM's coupling to the rail, and MHold then let ``vc`` rise while the mirror gate was still settling (a false release at 0.38 to 0.40 V). ``hold`` is now the outer bus of the core channel, drawn short, and its MIM went from 7 x 7 to 10 x 10 um, which gives 0.307 V at that point and 0.310 V at ss, 0 C on 0.1 V/ms (by-hand deck on the extracted core).
 - **Stage B's lag at fs.** Sizing stage B alone at fs moved the falling lag from 13.5 mV by at most 1.6 mV for each change: MP6 at 0.42/2, 0.42/1 and 0.42/4 um, the finisher at 0.42/1 um, MH's switch at 0.42/0.5 um or of standard Vt, MN2 and MH at 6/1 um (lag at fs). 150 fingers of MN1 with a 0.42/2 um MP6 reached 10.5 mV at 2 nA more current. None was kept, since the gate drag above brought fs to 9.1 and 7.6 mV.
