@@ -30,15 +30,15 @@ xmp2 va vss nf nf sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 
 xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
 
 * RAMP COMPENSATION
-* Each stack node's n-well hangs from it to the substrate and charges through the devices
-* above it, so va lags a rising rail and stays up on a falling one by about S·C_well. Each MIM
-* below turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a
-* rising rail (0.4 pF) and takes about half of it out on a falling one (0.65 pF). Each path
-* runs through a V_GS = 0 limiter of MP1's own fingers. The rising one has 6 of MP1's 15, so va cannot ride
-* up with a fast rail before the stack conducts. The falling one has 30, because at slow PMOS
-* and 0 C on 0.1 V/ms the well charge alone outruns MP1 and va stayed above the rail with 8.
-* Sized on the extracted core at sf and ss_cold, and at sf, 70 C on 1 V/ms, where 0.55 pF on
-* the rising side led by 12 mV.
+* Each stack node's n-well hangs from it to the substrate and charges through the devices above
+* it, so va lags a rising rail and stays up on a falling one by about S·C_well. Each MIM below
+* turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a rising
+* rail (0.4 pF) and takes about half of it out on a falling one (0.65 pF). Each path runs
+* through a V_GS = 0 limiter of MP1's own fingers. The rising one has 6 of MP1's 15, so va
+* cannot ride up with a fast rail before the stack conducts. The falling one has 30, because at
+* slow PMOS and 0 C on 0.1 V/ms the well charge alone outruns MP1 and va stayed above the rail
+* with 8. Sized on the extracted core at sf and ss_cold, and at sf, 70 C on 1 V/ms, where 0.55
+* pF on the rising side led by 12 mV.
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
 xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
 xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
