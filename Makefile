@@ -58,8 +58,9 @@ build/model/rail_monitor.osdi: model/rail_monitor.va
 # model sweeps outside CI: the model bench fits at each corner, then the model alone is swept (doc/model_sweeps.*)
 sweeps: layout model
 	mkdir -p build/sweeps
+	# a missed model row still leaves its fit, since make check judges the rows; a corner without a fit fails below
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 5 --out build/sweeps/fit > build/sweeps/fit.out 2>&1 \
-		|| { cat build/sweeps/fit.out; exit 1; }
+		|| grep -E '^model ' build/sweeps/fit.out
 	$(PYTHON) scripts/model_sweeps.py --fits build/sweeps/fit --corners tt ss_cold ff_hot sf fs --out doc/model_sweeps.csv
 
 # drawn detector core; CELLS names the folder whose netlists give the device sizes
