@@ -7,8 +7,9 @@ Rail monitor rising trigger at one trim code
 .param rise_time={vdd/(slope*1e3)}
 .param step_max={0.5e-3/(slope*1e3)}
 
-* The run ends at a 1.3 V rail, past the highest trigger at any corner and temperature (about
-* 1.1 V at code 111, ff and 70 C). A code that has not released by then gives no trigger.
+* The run ends at a 1.3 V rail, past the highest trigger of the CI corners (about 1.1 V at code
+* 111, ff and 70 C). Off them, sf at 27 C on 1 V/ms reaches 1.29 V at code 111 (make crossings).
+* A code that has not released by then gives no trigger.
 .param stop_rail=1.3
 .param stop_time={stop_rail/(slope*1e3)}
 

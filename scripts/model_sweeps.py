@@ -14,7 +14,7 @@ from waveforms import MeasurementError  # noqa: E402
 TEMPS_C = range(0, 71, 5)
 SLOPES_V_PER_MS = (0.001, 0.01, 0.1, 1.0, 10.0)
 CODES = range(8)
-CORNER_SLOPES = {"tt": 0.1, "ss_cold": 0.01, "ff_hot": 1.0}
+CORNER_SLOPES = {"tt": 0.1, "ss_cold": 0.01, "ff_hot": 1.0, "sf": 0.1, "fs": 0.1}
 WORKERS = 4
 
 
