@@ -497,11 +497,17 @@ def grid_rows(run, config):
                     raise MeasurementError(f"{parent} has no run of {corner} at {temp:g} C on {slope:g} V/ms")
                 log = bench_log(folders[(corner, temp, slope)])
                 printed = printed_figures(log)
-                if figure(printed, "function", log) != 1:
-                    reassert = "no reassert" if "trigger_v" in printed else "no release"
-                    cell = f"{printed['trigger_v']:.3f} / {reassert}" if "trigger_v" in printed else reassert
+                function = figure(printed, "function", log)
+                if "trigger_v" not in printed:
+                    cell = "no release"
+                elif "reassert_v" not in printed:
+                    cell = f"{printed['trigger_v']:.3f} / no reassert"
                 else:
-                    cell = f"{figure(printed, 'trigger_v', log):.3f} / {figure(printed, 'reassert_v', log):.3f}"
+                    cell = f"{printed['trigger_v']:.3f} / {printed['reassert_v']:.3f}"
+                    if function != 1:
+                        cell += " (function 0)"
+                if function == 1 and "reassert_v" not in printed:
+                    raise MeasurementError(f"{log} gives function 1 without a reassert level")
                 row.append(cell)
             rows.append(row)
     header = ["Corner", "Temperature (C)", *(f"{slope:g} V/ms (V)" for slope in slopes)]

@@ -258,6 +258,13 @@ def test_grid_row_typical_is_the_corners_own_point(case):
     assert "at 0 and 27 C on 0.1 and 1 V/ms" in row[5]
 
 
+def test_grid_function_zero_with_both_levels_is_marked(case):
+    log = case / "run" / "spec" / "grid" / "tt_slope_1.0_temp_27.0" / "post.log"
+    log.write_text(log.read_text().replace("function = 1", "function = 0"))
+    rows = table_rows((build(case) / "grid.rst").read_text())
+    assert rows[2] == ["tt", "27", "0.801 / 0.771", "0.812 / 0.760 (function 0)"]
+
+
 def test_grid_missing_point_fails(case):
     shutil.rmtree(case / "run" / "spec" / "grid" / "tt_slope_1.0_temp_0.0")
     with pytest.raises(MeasurementError, match="no run of tt at 0 C on 1 V/ms"):
