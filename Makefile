@@ -1,12 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks crossings tables datasheet sweeps layout model clean
+.PHONY: all check test ramp blocks crossings tables datasheet sweeps layout netlist model clean
 
 all: test
 
 # README's test command: pytest, then signoff run whole on each configuration
-check: layout model
+check: netlist model
 	mkdir -p build
 	scripts/check.sh
 
@@ -15,7 +15,7 @@ test:
 
 # main job: the typical ramp, printing its trigger
 # A missed row still exits 0 here, because make check judges the rows; a run that printed no trigger fails.
-ramp: layout
+ramp: netlist
 	mkdir -p build
 	signoff sim $(CONFIG) ramp --corner tt --samples 0 > build/ramp.out 2>&1; cat build/ramp.out
 	grep -E '^ramp tt: trigger_v=[0-9.]+' build/ramp.out | sed -E 's/^ramp tt: (trigger_v=[0-9.]+).*/\1/'
@@ -31,9 +31,8 @@ blocks:
 
 # the grid of 45 pairings outside CI, recorded in doc/crossings.rst with its misses
 JOBS ?= 6
-crossings: layout
-	signoff extract signoff/detector_core.toml
-	$(PYTHON) scripts/crossings.py -j $(JOBS) --core build/extracted/detector_core.spice
+crossings: netlist
+	$(PYTHON) scripts/crossings.py -j $(JOBS) --core $(NETLIST)
 
 # subthreshold tables of the kit devices (generated, committed under doc/tables)
 tables:
@@ -56,7 +55,7 @@ build/model/rail_monitor.osdi: model/rail_monitor.va
 	openvaf $< -o $@
 
 # model sweeps outside CI: the model bench fits at each corner, then the model alone is swept (doc/model_sweeps.*)
-sweeps: layout model
+sweeps: netlist model
 	mkdir -p build/sweeps
 	# a missed model row still leaves its fit, since make check judges the rows; a corner without a fit fails below
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot,sf,fs --samples 0 -j 5 --out build/sweeps/fit > build/sweeps/fit.out 2>&1 \
@@ -67,6 +66,13 @@ sweeps: layout model
 CELLS ?= cells
 layout:
 	$(PYTHON) layout/draw_core.py --cells $(CELLS) --out build/gds/detector_core.gds
+
+# netlist that signs off: Magic's own, from the build-only configuration in layout/, less the
+# substrate taps' diffusion that Magic lumps onto a PMOS terminal in another well
+NETLIST := build/silicon/detector_core.spice
+netlist: layout
+	signoff extract layout/detector_core.toml
+	$(PYTHON) scripts/substrate_taps.py --gds build/gds/detector_core.gds --netlist build/extracted/detector_core.spice --out $(NETLIST)
 
 clean:
 	rm -rf build
