@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/rail_monitor.toml
 
-.PHONY: all check test ramp blocks crossings tables datasheet sweeps layout netlist model clean
+.PHONY: all check test ramp blocks va_load crossings tables datasheet sweeps layout netlist model clean
 
 all: test
 
@@ -27,6 +27,17 @@ blocks:
 	for block in $(BLOCKS); do \
 		$(PYTHON) scripts/block_sim.py benches/blocks/$$block.sp --dir build/blocks/$$block > build/blocks/$$block.out || exit 1; \
 		grep -E '^[a-z_0-9]+ += ' build/blocks/$$block.out; \
+	done
+
+# capacitance of va just below the trip, by contributor, on the netlist that signs off
+VA_LOAD_DIR ?= build/va_load
+va_load: netlist
+	mkdir -p $(VA_LOAD_DIR)
+	for corner in "tt 27" "ss 0" "sf 27"; do \
+		set -- $$corner; \
+		$(PYTHON) scripts/node_capacitance.py $(NETLIST) --node va --process $$1 --temp $$2 --code 100 \
+			--dir $(VA_LOAD_DIR)/$$1_$$2 > $(VA_LOAD_DIR)/$$1_$$2.out || exit 1; \
+		cat $(VA_LOAD_DIR)/$$1_$$2.out; echo; \
 	done
 
 # the grid of 45 pairings outside CI, recorded in doc/crossings.rst with its misses
