@@ -31,7 +31,8 @@ FINE_SPAN_V = 0.03
 AC_HZ = 1e6
 MATCH = 0.02                  # sum of the contributors against the ac run, relative
 MATCH_FLOOR_F = 0.01e-15
-NODE_COUNTS = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "m": 4, "e": 4, "g": 4}
+# Voltage sources and inductors would fight the sources that hold every net, so they are refused.
+NODE_COUNTS = {"c": 2, "r": 2, "d": 2, "i": 2, "m": 4, "g": 4}
 
 
 # NETLIST
@@ -74,9 +75,8 @@ def logical_lines(path, seen=()):
             joined.append([number, line])
 
     for number, line in joined:
-        words = line.lower().replace("=", " = ").split()
-        words = " ".join(words).replace(" = ", "=").split()
-        if words[0] == ".include":
+        words = line.split()
+        if words[0].lower() == ".include":
             if len(words) != 2:
                 raise MeasurementError(f"{path} line {number}: cannot read '{line.strip()}'")
             included = Path(words[1].strip("'\""))
@@ -84,7 +84,7 @@ def logical_lines(path, seen=()):
                 included = path.parent / included
             yield from logical_lines(included, (*seen, path.resolve()))
         else:
-            yield path, number, words
+            yield path, number, " ".join(line.lower().replace("=", " = ").split()).replace(" = ", "=").split()
 
 
 def read_netlist(path):
@@ -240,7 +240,7 @@ def sweep_deck(top, elements, nets, rail, code, span, name):
 
 
 def held_deck(title, top, lines, nets, levels, node):
-    """Every net held at its operating point, 1 V of ac on node, and each named current printed as a capacitance."""
+    """The elements with every net held at its operating point, and 1 V of ac on node."""
     body = [title, *top, *lines]
     body += [f"vh{index} {net} 0 dc {levels[net]:.10g}" + (" ac 1" if net == node else "")
              for index, net in enumerate(nets)]
@@ -268,7 +268,7 @@ def ac_control(sources, prefix):
 # OPERATING POINT
 
 def trip(held, vc, rail):
-    """Held va where vc first rises through half the rail, and the sweep point just below it."""
+    """Held va where vc first rises through half the rail."""
     held, vc = np.asarray(held, dtype=float), np.asarray(vc, dtype=float)
     level = rail / 2
     if vc[0] >= level:

@@ -131,6 +131,8 @@ def test_missing_node_fails(tmp_path):
     ("C2 va xq 7f", "C2 va xq seven", "not a SPICE number"),
     ("C2 va xq 7f", "C2 va", "too few words"),
     ("R0 xq vss 1meg", "Q0 xq vss va npn", "not supported"),
+    ("R0 xq vss 1meg", "V0 xq vss 1", "not supported"),
+    ("* Drawn netlist", ".include nowhere.spice\n*", "cannot read netlist"),
     (".ends detector_core", "", "has no .ends"),
     ("vrail trim2 trim1 trim0 vc vss", "vrail trim1 trim0 vc vss", "no port trim2"),
 ])
