@@ -28,9 +28,9 @@ xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.
 * GATE DRAG
 * On a fast falling rail the mirror's gate must shed its charge to vss through MPr at I_L, and
 * at 0 C on 1 V/ms it lagged until the mirror was off. f carries stage A's falling-rail current
-* (S times 0.65 pF, and nothing at DC or on a rising rail), and about a twentieth of it pulls
-* the gate down.
-xmgd g vss f vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+* (S times 0.55 pF, and nothing at DC or on a rising rail), and this copy takes about a
+* twentieth of it out of the gate. Its share is set by its own W/L against the 1/1 um diodes.
+xmgd g vss f vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DETECTOR STACK
 xmn2 vb va x vss sky130_fd_pr__nfet_01v8 w=12 l=0.5 as=3.48 ad=1.74 ps=24.58 pd=12.29 ; drain shared by two fingers

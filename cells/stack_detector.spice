@@ -33,31 +33,20 @@ xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205
 * Each stack node's n-well hangs from it to the substrate and charges through the devices above
 * it, so va lags a rising rail and stays up on a falling one by about S·C_well. Each MIM below
 * turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a rising
-* rail (0.4 pF) and takes about half of it out on a falling one (0.65 pF). Each path runs
-* through a V_GS = 0 limiter of MP1's own fingers. The rising one has 6 of MP1's 15, so va
-* cannot ride up with a fast rail before the stack conducts. The falling one has 30, because at
-* slow PMOS and 0 C on 0.1 V/ms the well charge alone outruns MP1 and va stayed above the rail
-* with 8. Sized on the extracted core at sf and ss_cold, and at sf, 70 C on 1 V/ms, where 0.55
-* pF on the rising side led by 12 mV.
-xcr r vss sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+* rail and takes it out on a falling one. Sized on the extracted core less the substrate taps'
+* junction, with 40 fF more on va for the brown-out chain's gates.
+* The rising copy runs through a V_GS = 0 limiter of 6 of MP1's 15 fingers (0.4 I_A), so va
+* cannot ride up with a fast rail before the stack conducts. 0.4 pF led by 10.6 mV at sf.
+xcr r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
 xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xinl va m m m sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=6 m=6 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
 
-xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=18.0 l=18.0
+* The falling copy has no limiter. At slow PMOS and 0 C on 1 V/ms the stack's well charge is about
+* S times 250 fF against a few tens of pA of I_A, and a limiter of MP1's fingers held va above V_B
+* until the rail had gone. xfm is off at DC and on a rising rail, where f sits at or above vss.
+xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, 0.5 pF lost the reassert at sf, 0 C on 1 V/ms
 xfd f f vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; takes the rising rail's current
 xfs vss vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; f sits about 0.3 V below vss on a falling rail
-xfm n vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xfl n va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=30 m=30 as=0.4205 ad=0.4505 ps=3.19 pd=3.418
-
-* FALLING RAIL PULL-DOWN
-* held keeps the rail's recent level on its MIM and follows a falling rail only through the
-* diode's leakage at V_GS = 0. That leakage outruns 1 V/ms everywhere but at slow devices and
-* 0 C, so only there held rises about 0.5 V above the rail, xsense charges pull and xpull
-* sinks va against the stack's own well charge. Trips at tt, ss_cold and ff_hot are unchanged.
-xhold held held vrail vrail sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 as=1.45 ad=1.45 ps=10.58 pd=10.58
-xcap_hold held vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xsense pull vrail held held sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; standard Vt, off at rest
-xreset pull vss vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=0.5 as=3.77 ad=3.77 ps=26.58 pd=26.58 ; beats pull's coupling to the rail at ss 0 C
-xpull va pull vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
+xfm va vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends stack_detector

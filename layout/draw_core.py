@@ -522,9 +522,8 @@ def place_clear(channel, below, above, candidates):
 # FLOORPLAN
 
 # Nets that a MIM lands on sit next to each other, so one plate spans both buses.
-# pull floats between the falling-rail events, so its bus sits beside vss, away from va and held.
-STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "f", "vrail", "va", "held", "vss",
-              "r", "pull", "m", "n", "nf", "g4", "g4c"]
+STACK_NETS = ["trim0", "trim1", "trim2", "g1", "g2a", "g2", "g4a", "g4b", "f", "vrail", "va", "vss",
+              "r", "m", "nf", "g4", "g4c"]
 # hold is the outer bus beside vrail, so its MIM is divided by as little as possible
 CORE_NETS = ["vb", "ready", "d1", "x", "h", "bias", "vss", "f", "vc", "g", "vrail", "hold"]
 UNIT_SPACE = WELL_SPACE + 0.3
@@ -573,25 +572,18 @@ def draw(devices):
         rowsets = []
         x = x0
         y = channel_stack.top + 1.0
-        for name, lvt, parts in (("xhold", True, 2), ("xsense", False, 2), ("xmp2", True, 1)):
-            rowsets.append(small(x, y, STACK, name, lvt, parts))
-            x = rowsets[-1].end + UNIT_SPACE
-            if name == "xsense":
-                rowsets.append(RowSet(lay, x, y, [([single(STACK, "xreset"), "tap"], True),
-                                                  ([single(STACK, "xpull"), "tap"], False)],
-                                      pmos=False, lvt=True, body="vss"))
-                x = rowsets[-1].end + UNIT_SPACE
-        # xmp1 must stay fifth, where the va route looks for it
+        rowsets.append(small(x, y, STACK, "xmp2"))
+        x = rowsets[-1].end + UNIT_SPACE
+        # xmp1 must stay second, where the va route looks for it
         for name, rows in (("xmp1", 3), ("xf1", 2), ("xu4d", 3), ("xu4c", 3)):
             # MP1's well is va, so each row keeps a well of its own to cut va's capacitance to vss
             rowsets.append(unit(x, y, name, rows, one_well=(name != "xmp1")))
             x = rowsets[-1].end + UNIT_SPACE
 
         # RAMP COMPENSATION
-        # The limiters take wells of their own, the mirrors sit beside them.
-        for name in ("xinl", "xfl"):
-            rowsets.append(unit(x, y, name, 1))
-            x = rowsets[-1].end + UNIT_SPACE
+        # The limiter takes a well of its own, the mirrors sit beside it.
+        rowsets.append(unit(x, y, "xinl", 1))
+        x = rowsets[-1].end + UNIT_SPACE
         rowsets.append(RowSet(lay, x, y, [[single(STACK, "xinr")], [single(STACK, "xinm")]], pmos=True, lvt=False,
                               body="vrail"))
         x = rowsets[-1].end + UNIT_SPACE
@@ -703,7 +695,7 @@ def draw(devices):
     # VA BY MET3
     # va goes from the top of MP1's column straight to the gates of MN2 and MH in met3, which
     # has the least capacitance to the substrate, instead of round the core channel.
-    mp1_set = upper[4]
+    mp1_set = upper[1]
     va_x = mp1_set.column_x["va"]
     va_low = max(y for row in mp1_set.rows for net, y in row["tracks"] if net == "va")
     va_top = matched_set.rows[-1]["gate_y"]["va"]
@@ -715,7 +707,7 @@ def draw(devices):
     lay.via2(gate_x - 1.0, va_top)
 
     # CAPACITORS
-    # The ramp and hold capacitors sit over the stack and land on its channel. The holder's
+    # The ramp capacitors sit over the stack and land on its channel. The holder's
     # sits at the right end of the core channel, just past the mirror's hold column, so hold
     # keeps a short bus.
     x_next = 4.0
@@ -727,7 +719,7 @@ def draw(devices):
         channel_stack.reach(top_net, top_x)
         channel_stack.reach(bottom_net, bottom_x)
         x_next = top_x + 2.0
-    for cell, name, channel in ((STACK, "xcap_hold", channel_stack), (LEAKER, "xchold", core_channel)):
+    for cell, name, channel in ((LEAKER, "xchold", core_channel),):
         capacitor = devices[(cell, name)]
         top_net, bottom_net = capacitor["nodes"]
         low, high = sorted((channel.y[top_net], channel.y[bottom_net]))
