@@ -217,6 +217,16 @@ def grid_figures(ramp, reference):
 
 # TRIM
 
+def nearest_code(triggers, target=TRIM_TARGET_V):
+    """The code whose trigger is nearest the target, and of two equally near (within 1 nV) the lower one.
+
+    triggers maps integer codes to numbers; the codes need not be all eight, nor in order.
+    """
+    codes = sorted(triggers)
+    distance = np.abs(np.array([triggers[code] for code in codes], dtype=float) - target)
+    return codes[int(np.flatnonzero(distance <= distance.min() + 1e-9)[0])]
+
+
 def trim_figures(triggers, target=TRIM_TARGET_V):
     """Takes the triggers of codes 0 to 7 (a sequence, or a mapping from the integer code) and returns the trim figures.
 
@@ -238,8 +248,7 @@ def trim_figures(triggers, target=TRIM_TARGET_V):
     if not np.all(np.isfinite(values)):
         raise MeasurementError(f"trim triggers are not all finite: {triggers}")
 
-    distance = np.abs(values - target)
-    code = int(np.flatnonzero(distance <= distance.min() + 1e-9)[0])
+    code = nearest_code(dict(enumerate(values)), target)
     steps = np.diff(values)
     return {
         "code": code,
