@@ -313,12 +313,23 @@ def tempco_figures(triggers):
     return figures
 
 
-def run_tempco(folder):
-    triggers = {}
+def tempco_deck(params, circuit=None):
+    """The mid code at each temperature in one process.
+
+    option temp after the reset sets the run's temperature, and gives the same waveforms, bit for bit, as a process
+    for each temperature with its own .temp line (tempco at the five corners, extracted core).
+    """
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               *(f"alterparam {name}={value}" for name, value in code_bits(MID_CODE).items())]
     for name, temp in TEMPERATURES.items():
-        simulate(folder / name, "tempco", deck(corner_params(), [("100", code_bits(MID_CODE))], temp))
-        triggers[name] = trigger(folder / name, "100")
-    return tempco_figures(triggers)
+        control += ["reset", f"option temp={temp}", "run",
+                    f"wrdata trigger_{label(MID_CODE)}_{name}.dat v(ramp) v(rail) v(rst_n)", "destroy all"]
+    return "\n".join(["Rail monitor rising ramps", *template_lines(params, circuit=circuit), *control, ".endc", ".end", ""])
+
+
+def run_tempco(folder):
+    simulate(folder, "tempco", tempco_deck(corner_params()))
+    return tempco_figures({name: trigger(folder, f"{label(MID_CODE)}_{name}") for name in TEMPERATURES})
 
 
 def main():

@@ -327,3 +327,28 @@ def test_search_in_ngspice_no_release(tmp_path):
     with pytest.raises(ramp_runs.waveforms.MeasurementError, match="gave no trigger"):
         ramp_runs.search_choice(triggers)
 
+
+# TEMPERATURE IN ONE PROCESS
+
+def test_tempco_deck(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "/run/header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "/run/cells.spice")
+    lines = ramp_runs.tempco_deck({"slope": "1.0"}).split("\n")
+    control = lines[lines.index(".control"):]
+    # the header's .temp stands in the circuit; each run sets its own after the reset that reads the circuit again
+    assert not any(line.startswith(".temp") for line in lines)
+    assert [line for line in control if line.startswith("option temp")] == ["option temp=0", "option temp=27", "option temp=70"]
+    for name, temp in ramp_runs.TEMPERATURES.items():
+        at = control.index(f"option temp={temp}")
+        assert control[at - 1:at + 3] == ["reset", f"option temp={temp}", "run",
+                                          f"wrdata trigger_100_{name}.dat v(ramp) v(rail) v(rst_n)"]
+    assert control.index("alterparam code2=1") < control.index("reset")
+
+
+def test_tempco_in_ngspice(tmp_path):
+    """One process, three temperatures: the toy monitor releases at a level that follows the temperature."""
+    circuit = [TOY_MONITOR.replace("{threshold}", "0.8 * (temper + 273.15) / 300.15")]
+    ramp_runs.simulate(tmp_path, "tempco", ramp_runs.tempco_deck({}, circuit=circuit))
+    triggers = {name: ramp_runs.trigger(tmp_path, f"100_{name}") for name in ramp_runs.TEMPERATURES}
+    for name, temp in ramp_runs.TEMPERATURES.items():
+        assert triggers[name] == pytest.approx(0.8 * (temp + 273.15) / 300.15, abs=1e-3)
