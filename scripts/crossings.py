@@ -263,8 +263,8 @@ def early_text(monitor, reference):
 
 
 def report(results, references, core):
-    netlist = ("the detector core extracted from its layout (``signoff extract``) with the output buffer's schematic"
-               if core else "the schematic with estimated loads")
+    netlist = ("the detector core extracted from its layout, less the substrate taps' junction (``make netlist``),"
+               " with the output buffer's schematic" if core else "the schematic with estimated loads")
     recorded = [pairing for pairing in GRID if not pairing.judged]
     lines = [
         "Crossings",
