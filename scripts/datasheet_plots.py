@@ -12,8 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from ramp_runs import MID_CODE, TEMPERATURES  # noqa: E402
-from waveforms import (GATE_V, GUARD_V, TRIM_CODES, MeasurementError, at, crossings, current_figures,  # noqa: E402
-                       read_wrdata, release_figures)
+from waveforms import (GATE_V, GUARD_V, TRIM_CODES, TRIM_TARGET_V, MeasurementError, at, crossings,  # noqa: E402
+                       current_figures, read_wrdata, release_figures)
 
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT_RUN = ROOT / "build" / "signoff" / "rail_monitor"
@@ -23,6 +23,7 @@ DEFAULT_OUT = ROOT / "doc" / "generated"
 
 TYPICAL = "tt"
 TRIM_TEMP_C = 27
+TRIMMED_FIGURE = "trim.trimmed_v"
 MODEL_BENCH = "model"
 MODEL_TEMPS_C = (0, 70)
 SWEEP_TEMPS_C = tuple(range(0, 71, 5))
@@ -356,8 +357,15 @@ def run_text(config, spec, entries):
 
 
 def spoken(values):
-    words = [f"{value:g}" for value in values]
+    return joined([f"{value:g}" for value in values])
+
+
+def joined(words):
     return words[0] if len(words) == 1 else f"{', '.join(words[:-1])} and {words[-1]}"
+
+
+def each_of(words):
+    return f"each of {joined(words)}" if len(words) > 1 else words[0]
 
 
 def typical_value(run, config, spec, entries):
@@ -440,16 +448,57 @@ def code_triggers(log):
     return [figure(figures, f"trigger_{label}_v", log) for label in CODE_LABELS]
 
 
+def trim_row(config):
+    """The trim bench's row over mismatch samples, and the corners it samples in the configuration's order."""
+    specs = [spec for spec in config["specs"] if spec["figure"].startswith("trim.") and spec.get("samples")]
+    if len(specs) != 1 or specs[0]["figure"] != TRIMMED_FIGURE:
+        raise MeasurementError(f"the configuration has {len(specs)} trim rows over samples, "
+                               f"not one row of {TRIMMED_FIGURE}")
+    spec = specs[0]
+    if "min" not in spec or "max" not in spec:
+        raise MeasurementError(f"row {spec['name']} needs both limits, which the trim plot draws as its window")
+    named = spec.get("corners", list(config["corners"]))
+    unknown = sorted(set(named) - set(config["corners"]))
+    if unknown:
+        raise MeasurementError(f"row {spec['name']} names unknown corners {unknown}")
+    return spec, [corner for corner in config["corners"] if corner in named]
+
+
 def trim_samples(run, corner, count):
+    """The code each mismatch sample chose and its trigger after trim, as two arrays in sample order."""
     folders = sample_folders(run / "spec" / "trim", f"{corner}_temp_{TRIM_TEMP_C}", count)
-    return np.array([code_triggers(bench_log(folder)) for folder in folders])
+    codes, triggers = [], []
+    for folder in folders:
+        log = bench_log(folder)
+        figures = printed_figures(log)
+        code = figure(figures, "code", log)
+        if code != int(code) or not 0 <= code < TRIM_CODES:
+            raise MeasurementError(f"{log}: code {code:g} is not an integer 0 to {TRIM_CODES - 1}")
+        codes.append(int(code))
+        triggers.append(figure(figures, "trimmed_v", log))
+    return np.array(codes), np.array(triggers)
 
 
-def trim_sample_count(config):
-    counts = {spec["samples"] for spec in config["specs"] if spec["figure"].startswith("trim.") and spec.get("samples")}
-    if len(counts) != 1:
-        raise MeasurementError(f"the trim rows give sample counts {sorted(counts)}, not one")
-    return counts.pop()
+def check_trimmed(values, spec, corner, triggers):
+    """Each sample's trigger after trim must be the one that spec/values.csv holds for it."""
+    signed = {}
+    for entry in values.get(spec["name"], []):
+        point = entry["point"]
+        if point["corner"] == corner and point["sample"] is not None:
+            signed[point["sample"]] = entry["value"]
+    for sample, trigger in enumerate(triggers, start=1):
+        if sample not in signed or abs(signed[sample] - trigger) > FIGURE_TOLERANCE:
+            held = f"{signed[sample]:.6f} V" if sample in signed else "nothing"
+            raise MeasurementError(f"sample {sample} at {corner} prints {trigger:.6f} V after trim, but the "
+                                   f"{spec['name']} row of spec/values.csv holds {held}")
+
+
+def trim_summary(codes, triggers):
+    """How many samples chose each code, and the mean, sigma, least and greatest trigger after trim."""
+    codes = np.asarray(codes)
+    mean, sigma = sample_statistics(triggers)
+    return {"counts": [int(np.count_nonzero(codes == code)) for code in range(TRIM_CODES)], "samples": len(codes),
+            "mean": mean, "sigma": sigma, "least": float(np.min(triggers)), "greatest": float(np.max(triggers))}
 
 
 def tempco_triggers(run, corner):
@@ -596,18 +645,21 @@ def plot_ramp(path, time, rail, out, marks):
     save(figure_, path)
 
 
-def plot_trim(path, typical, samples):
+def plot_trim(path, typical, samples, window):
     figure_, axes = new_axes()
     codes = np.arange(TRIM_CODES)
-    axes.plot(codes, typical, "o-", label=f"{TYPICAL}, nominal")
-    for corner, triggers in samples.items():
-        axes.errorbar(codes, triggers.mean(axis=0), yerr=triggers.std(axis=0, ddof=1), fmt="s--", capsize=3,
-                      label=f"{corner}, mean and sigma of {len(triggers)} samples")
-    axes.axhspan(0.75, 0.85, color="tab:green", alpha=0.1, label="0.80 V ± 50 mV")
+    axes.plot(codes, typical, "o-", color="black", markersize=4, label=f"{TYPICAL}, nominal")
+
+    # each corner's points sit a little to one side of their code, so the corners do not hide one another
+    offsets = np.linspace(-0.2, 0.2, len(samples)) if len(samples) > 1 else [0.0]
+    for index, ((corner, (chosen, triggers)), offset) in enumerate(zip(samples.items(), offsets)):
+        axes.scatter(chosen + offset, triggers, s=12, color=f"C{index}", alpha=0.8,
+                     label=f"{corner}, after trim")
+    axes.axhspan(*window, color="tab:green", alpha=0.1, label=f"{window[0]:.2f} to {window[1]:.2f} V")
     axes.set_xticks(codes, CODE_LABELS)
     axes.set_xlabel(f"trim code (at {TRIM_TEMP_C} C)")
     axes.set_ylabel("trigger (V)")
-    axes.legend(loc="upper left", fontsize=8)
+    axes.legend(loc="lower right", ncol=2, fontsize=8)
     save(figure_, path)
 
 
@@ -684,21 +736,21 @@ def characteristics_lines(rows):
                       widths=[28, 10, 8, 14, 5, 16, 12, 7])
 
 
-def trim_lines(typical, samples):
-    header = ["Code", f"{TYPICAL} (V)", f"{TYPICAL} step (mV)"]
-    for corner, triggers in samples.items():
-        header += [f"{corner} mean (V)", f"{corner} sigma (mV)"]
+def trim_lines(typical, summaries, count):
+    header = ["Code", f"{TYPICAL} (V)", f"{TYPICAL} step (mV)", *(f"Samples at {corner}" for corner in summaries)]
     rows = []
     for code, label in enumerate(CODE_LABELS):
         row = [label, f"{typical[code]:.3f}", f"{(typical[code] - typical[code - 1]) * 1e3:.1f}" if code else "n/a"]
-        for triggers in samples.values():
-            mean, sigma = sample_statistics(triggers[:, code])
-            row += [f"{mean:.3f}", f"{sigma * 1e3:.1f}"]
-        rows.append(row)
-    counts = sorted({len(triggers) for triggers in samples.values()})
-    return [f"At {TYPICAL} the triggers are those of the nominal trim run. At "
-            f"{' and '.join(samples)} the run holds only the {' and '.join(map(str, counts))} mismatch samples "
-            f"of the trim bench at {TRIM_TEMP_C} C, so their mean and sigma are given.", "", *list_table(header, rows)]
+        rows.append(row + [str(summary["counts"][code]) for summary in summaries.values()])
+    spread = [[corner, str(summary["samples"]), f"{summary['mean']:.3f}", f"{summary['sigma'] * 1e3:.1f}",
+               f"{summary['least']:.3f}", f"{summary['greatest']:.3f}"] for corner, summary in summaries.items()]
+    return [f"The triggers and steps are those of the nominal trim run at {TYPICAL}, which ramps every code. "
+            f"The trim bench also runs {count} mismatch samples at {TRIM_TEMP_C} C at {each_of(list(summaries))}. "
+            f"A sample ramps only the codes needed to find the one nearest {TRIM_TARGET_V:.2f} V, so the last "
+            f"columns count the samples that chose each code.", "",
+            *list_table(header, rows), "",
+            f"Trigger after trim at {TRIM_TEMP_C} C over the mismatch samples of each corner:", "",
+            *list_table(["Corner", "Samples", "Mean (V)", "Sigma (mV)", "Least (V)", "Greatest (V)"], spread)]
 
 
 def model_lines(triggers):
@@ -727,15 +779,17 @@ def build(run, config_path, sweeps_path, out, model=True):
     run = Path(run)
     config = read_config(config_path)
     corners = config["corners"]
-    others = [corner for corner in corners if corner != TYPICAL]
     values = read_values(run / "spec" / "values.csv")
     sources = netlist_sources(run, config)
     rows = characteristics(run, config, values, sources, model)
 
     # trim at 27 C
     typical_trim = np.array(code_triggers(bench_log(run / "spec" / "trim" / TYPICAL)))
-    count = trim_sample_count(config)
-    samples = {corner: trim_samples(run, corner, count) for corner in others}
+    trim_spec, trim_corners = trim_row(config)
+    samples = {corner: trim_samples(run, corner, trim_spec["samples"]) for corner in trim_corners}
+    for corner, (_, triggers) in samples.items():
+        check_trimmed(values, trim_spec, corner, triggers)
+    summaries = {corner: trim_summary(*sample) for corner, sample in samples.items()}
 
     # temperature and model
     transistors = {corner: tempco_triggers(run, corner) for corner in corners}
@@ -780,7 +834,7 @@ def build(run, config_path, sweeps_path, out, model=True):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     write_fragment(out / "characteristics.rst", characteristics_lines(rows))
-    write_fragment(out / "trim.rst", trim_lines(typical_trim, samples))
+    write_fragment(out / "trim.rst", trim_lines(typical_trim, summaries, trim_spec["samples"]))
     write_fragment(out / "trim_temperature.rst", model_lines(triggers))
     if grid is not None:
         write_fragment(out / "grid.rst", grid)
@@ -795,10 +849,13 @@ def build(run, config_path, sweeps_path, out, model=True):
         f"rst_n is released at {trigger_at:.3f} V and asserted again at {reassert_at:.3f} V "
         f"({(trigger_at - reassert_at) * 1e3:.1f} mV of hysteresis)."))
 
-    plot_trim(out / "trim.png", typical_trim, samples)
+    window = (trim_spec["min"], trim_spec["max"])
+    plot_trim(out / "trim.png", typical_trim, samples, window)
     write_fragment(out / "trim_figure.rst", figure_directive(
-        "trim.png", f"Trigger against trim code at {TRIM_TEMP_C} C. {TYPICAL} is the nominal run, and "
-        f"{' and '.join(others)} give the mean and sigma of {count} mismatch samples."))
+        "trim.png", f"Trigger against trim code at {TRIM_TEMP_C} C. The line is the nominal run at {TYPICAL}. "
+        f"Each point is the trigger after trim of one of the {trim_spec['samples']} mismatch samples at "
+        f"{each_of(trim_corners)}, placed at the code that the sample chose and set a little to one side by corner. "
+        f"The band is the {window[0]:.2f} to {window[1]:.2f} V window of the trimmed trigger."))
 
     plot_tempco(out / "tempco.png", transistors, sweeps)
     model_text = ("The lines are the model swept from 0 to 70 C in 5 C steps." if sweeps

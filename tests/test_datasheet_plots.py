@@ -61,7 +61,7 @@ def build(root, model=True, out=None):
 
 
 def table_rows(text):
-    """The cells of a generated list-table, one list a row."""
+    """The cells of the generated list-tables in the text, one list a row."""
     rows = []
     for line in text.split("\n"):
         if line.startswith("   * - "):
@@ -69,6 +69,10 @@ def table_rows(text):
         elif line.startswith("     - "):
             rows[-1].append(line[7:])
     return rows
+
+
+def tables(text):
+    return [table_rows(part) for part in text.split(".. list-table::")[1:]]
 
 
 # WHOLE RUN
@@ -91,8 +95,8 @@ def test_build_writes_every_fragment_and_plot(case):
 def test_characteristics_figures(case):
     rows = {row[0]: row for row in table_rows((build(case) / "characteristics.rst").read_text())[1:]}
     # the trimmed trigger has only samples, so its typical figure is the nominal trim run's
-    assert rows["trigger after trim at 27 C"][1:5] == ["0.750 to 0.850", "0.808", "0.825 (ss_cold, 27 C, sample 1)", "V"]
-    assert rows["trigger after trim at 27 C"][5] == "rail_monitor trim, tt, ss_cold at 27 C, 2 samples at each"
+    assert rows["trigger after trim at 27 C"][1:5] == ["0.750 to 0.850", "0.808", "0.826 (ss_cold, 27 C, sample 1)", "V"]
+    assert rows["trigger after trim at 27 C"][5] == "rail_monitor trim, tt, ss_cold at 27 C, 3 samples at each"
     assert rows["trigger sigma before trim"][2:6] == ["15.3", "15.3 (tt, 3 samples)", "mV", "rail_monitor ramp, tt, 3 samples at tt"]
     assert rows["trigger sigma before trim"][7] == "missed, +15.3 mV against +15.0 mV"
     assert rows["stretch: untrimmed shift to 70 C"][1:4] == ["±80.0", "100.0", "100.0 (tt)"]
@@ -107,10 +111,17 @@ def test_characteristics_figures(case):
 
 def test_trim_and_model_tables(case):
     out = build(case)
-    trim = table_rows((out / "trim.rst").read_text())
-    assert trim[0] == ["Code", "tt (V)", "tt step (mV)", "ss_cold mean (V)", "ss_cold sigma (mV)"]
-    # samples sit 10 mV below and 6 mV above a line 20 mV under tt
-    assert trim[5] == ["100", "0.808", "47.0", "0.786", "11.3"]
+    codes, spread = tables((out / "trim.rst").read_text())
+    assert codes[0] == ["Code", "tt (V)", "tt step (mV)", "Samples at tt", "Samples at ss_cold"]
+    # tt chose 100, 100, 011 and ss_cold 101, 100, 101
+    assert codes[1] == ["000", "0.620", "n/a", "0", "0"]
+    assert codes[4:7] == [["011", "0.761", "47.0", "1", "0"], ["100", "0.808", "47.0", "2", "1"],
+                          ["101", "0.855", "47.0", "0", "2"]]
+    assert [row[3:] for row in codes[7:]] == [["0", "0"], ["0", "0"]]
+    # tt 0.800, 0.790, 0.810 and ss_cold 0.826, 0.776, 0.801, so least and greatest come in both orders
+    assert spread == [["Corner", "Samples", "Mean (V)", "Sigma (mV)", "Least (V)", "Greatest (V)"],
+                      ["tt", "3", "0.800", "10.0", "0.790", "0.810"], ["ss_cold", "3", "0.801", "25.0", "0.776", "0.826"]]
+    assert "3 mismatch samples at 27 C at each of tt and ss_cold" in (out / "trim.rst").read_text()
     model = table_rows((out / "trim_temperature.rst").read_text())
     assert model[1][1:] == ["0.550", "0.700", "0.530", "0.680"]
     assert ["tt", "70", "+4.0", "101"] in model and ["ss_cold", "0", "-2.0", "000"] in model
@@ -122,6 +133,8 @@ def test_figure_captions(case):
     assert "the peak is 6.0 nA at code 000 and 5.0 nA at code 100" in (out / "current_figure.rst").read_text()
     assert "Mean 0.813 V, sigma 15.3 mV" in (out / "histogram_figure.rst").read_text()
     assert "model swept from 0 to 70 C" in (out / "tempco_figure.rst").read_text()
+    trim = (out / "trim_figure.rst").read_text()
+    assert "one of the 3 mismatch samples at each of tt and ss_cold" in trim and "0.75 to 0.85 V window" in trim
 
 
 def test_without_model(case):
@@ -161,15 +174,39 @@ def test_missing_value_row_fails(case, row):
         build(case)
 
 
+@pytest.mark.parametrize("folder", ["trim/tt_temp_27_sample_3", "trim/ss_cold_temp_27_sample_1", "ramp/tt_sample_2"])
+def test_missing_sample_folder_fails(case, folder):
+    shutil.rmtree(case / "run" / "spec" / folder)
+    with pytest.raises(MeasurementError, match="samples"):
+        build(case)
+    assert not (case / "out").exists()
+
+
 def test_extra_sample_folder_fails(case):
     shutil.copytree(case / "run/spec/ramp/tt_sample_3", case / "run/spec/ramp/tt_sample_5")
     with pytest.raises(MeasurementError, match="samples"):
         build(case)
 
 
+@pytest.mark.parametrize("sample, line", [
+    ("tt_temp_27_sample_2", "trimmed_v = 0.790000\n"), ("ss_cold_temp_27_sample_3", "code = 5\n"),
+    ("tt_temp_27_sample_1", "code = 4\ntrimmed_v = 0.800000\n")])
+def test_sample_without_code_or_trigger_fails(case, sample, line):
+    log = case / "run" / "spec" / "trim" / sample / "command.log"
+    assert line in log.read_text()
+    log.write_text(log.read_text().replace(line, ""))
+    with pytest.raises(MeasurementError, match="prints no"):
+        build(case)
+
+
 @pytest.mark.parametrize("path, old, new", [
     ("run/spec/trim/tt/command.log", "trigger_011_v = ", "trigger_011_v: "),
     ("run/spec/trim/tt/command.log", "trigger_011_v = ", "trigger_012_v = "),
+    ("run/spec/trim/ss_cold_temp_27_sample_2/command.log", "code = 4", "code = 4.5"),
+    ("run/spec/trim/ss_cold_temp_27_sample_2/command.log", "code = 4", "code = 8"),
+    ("run/spec/trim/ss_cold_temp_27_sample_2/command.log", "code = 4", "code = -1"),
+    ("run/spec/trim/tt_temp_27_sample_3/command.log", "trimmed_v = 0.810000", "trimmed_v = 0.81O000"),
+    ("run/spec/trim/tt_temp_27_sample_3/command.log", "trimmed_v = 0.810000", "trimmed_v = 0.810000\ntrimmed_v = 0.8"),
     ("run/spec/tempco/tt/command.log", "0.900000", "0.9x"),
     ("run/spec/values.csv", "0.047000", "n/a"),
     ("run/spec/values.csv", "sigma of 3 samples", "sigma of three samples"),
@@ -189,7 +226,9 @@ def test_garbled_input_fails(case, path, old, new):
 def test_run_figures_must_match_wave_files(case):
     for path, old, new in (("run/spec/ramp/tt/post.log", "trigger_v = 0.800250", "trigger_v = 0.810250"),
                            ("run/spec/current/tt/post.log", "peak_100_na = 5.0000", "peak_100_na = 10.0000"),
-                           ("run/spec/values.csv", "0.015275", "0.012472")):
+                           ("run/spec/values.csv", "0.015275", "0.012472"),
+                           ("run/spec/trim/tt_temp_27_sample_3/command.log", "0.810000", "0.811000"),
+                           ("run/spec/trim/ss_cold_temp_27_sample_1/command.log", "0.826000", "0.776000")):
         target = case / path
         text = target.read_text()
         target.write_text(text.replace(old, new))
@@ -307,6 +346,36 @@ def test_sample_statistics():
     assert sigma == pytest.approx(0.0152753, abs=1e-6)
     with pytest.raises(MeasurementError):
         sheet.sample_statistics([0.8])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_summary_in_both_orders(order):
+    codes, triggers = np.array([4, 3, 4, 5])[::order], np.array([0.79, 0.82, 0.78, 0.81])[::order]
+    summary = sheet.trim_summary(codes, triggers)
+    assert summary["counts"] == [0, 0, 0, 1, 2, 1, 0, 0]
+    assert (summary["samples"], summary["least"], summary["greatest"]) == (4, 0.78, 0.82)
+    assert summary["mean"] == pytest.approx(0.80)
+    assert summary["sigma"] == pytest.approx(0.0182574, abs=1e-6)
+    with pytest.raises(MeasurementError):
+        sheet.trim_summary([4], [0.80])
+
+
+def test_trim_row(case):
+    config = sheet.read_config(case / "signoff" / "rail_monitor.toml")
+    spec, corners = sheet.trim_row(config)
+    assert (spec["name"], spec["samples"], corners) == ("trimmed_trigger", 3, ["tt", "ss_cold"])
+    spec["corners"] = ["ss_cold", "tt"]
+    assert sheet.trim_row(config)[1] == ["tt", "ss_cold"]
+    spec["corners"] = ["tt", "ff_hot"]
+    with pytest.raises(MeasurementError, match="unknown"):
+        sheet.trim_row(config)
+    spec["corners"] = ["tt"]
+    del spec["max"]
+    with pytest.raises(MeasurementError, match="both limits"):
+        sheet.trim_row(config)
+    spec["figure"] = "trim.trigger_100_v"
+    with pytest.raises(MeasurementError, match="trim.trimmed_v"):
+        sheet.trim_row(config)
 
 
 def test_netlist_sources(tmp_path):

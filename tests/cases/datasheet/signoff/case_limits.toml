@@ -28,7 +28,7 @@ min = 0.75
 max = 0.85
 unit = "V"
 at = {temp = 27}
-samples = 2
+samples = 3
 about = "trigger after trim at 27 C"
 
 [[spec]]
