@@ -77,7 +77,7 @@ In every testbench the detector core is the netlist extracted from its layout, w
 Trim
 ----
 
-The trim code adds units of about 48 mV to stage A's stack, so the trigger rises with the code. The table gives the trigger at 27 C for each code on each corner's ramp.
+The trim code adds units of about 48 mV to stage A's stack, so the trigger rises with the code. The first table gives the trigger at 27 C for each code at tt, and counts the mismatch samples of each corner that chose each code. The second gives the trigger after trim over those samples.
 
 .. include:: generated/trim.rst
 
