@@ -140,10 +140,8 @@ def is_sample():
 def run_trim(folder, all_codes=False):
     """All eight codes in the nominal run, which gives the range and step rows, and a search in a mismatch sample.
 
-    all_codes, or TRIM_ALL_CODES=1 in the environment, runs all eight in a sample too, for the datasheet's trim table,
-    which reads each sample's eight triggers.
+    all_codes runs all eight in a sample too, to check the search by hand.
     """
-    all_codes = all_codes or os.environ.get("TRIM_ALL_CODES", "").strip() not in ("", "0")
     return search_trim(folder) if is_sample() and not all_codes else sweep_trim(folder)
 
 

@@ -214,15 +214,11 @@ def test_sample_or_nominal(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_SEED", "3")
     ramp_runs.run_trim(tmp_path)
     ramp_runs.run_trim(tmp_path, all_codes=True)
-    monkeypatch.setenv("TRIM_ALL_CODES", "1")
-    ramp_runs.run_trim(tmp_path)
-    monkeypatch.setenv("TRIM_ALL_CODES", "")
-    ramp_runs.run_trim(tmp_path)
     monkeypatch.setenv("SIGNOFF_SEED", "")
     ramp_runs.run_trim(tmp_path)
     monkeypatch.delenv("SIGNOFF_SEED")
     ramp_runs.run_trim(tmp_path)
-    assert ran == ["search", "sweep", "sweep", "search", "sweep", "sweep"]
+    assert ran == ["search", "sweep", "sweep", "sweep"]
 
 
 def write_ramp(folder, label, trigger_v):
