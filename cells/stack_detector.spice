@@ -35,8 +35,9 @@ xmp1 vss va va va sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=15 m=15 as=0.4205
 * turns the ramp into a current of the same form, S·C, and a mirror puts it into va on a rising
 * rail and takes it out on a falling one. Sized on the extracted core less the substrate taps'
 * junction, with 40 fF more on va for the brown-out chain's gates.
-* The rising copy runs through a V_GS = 0 limiter of 6 of MP1's 15 fingers (0.4 I_A), so va
-* cannot ride up with a fast rail before the stack conducts. 0.4 pF led by 10.6 mV at sf.
+* The rising copy runs through a V_GS = 0 limiter of 6 of MP1's 15 fingers, so va cannot ride up
+* with a fast rail before the stack conducts. That is 0.4 I_A against a guide of 0.3 I_A, kept
+* because no grid point releases early with it. 0.4 pF led by 10.6 mV at sf.
 xcr r vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xinr r r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; standard Vt, so no current at DC
 xinm m r vrail vrail sky130_fd_pr__pfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58

@@ -18,7 +18,7 @@ The hysteresis switch is an lvt 1/0.5 um device, so MH joins while ``vc`` is sti
 
 Stage C is unchanged. Its switching level is the rail less 0.33 to 0.38 V, and it follows B within 1 mV on both edges at tt, ss_cold and ff_hot (block, n_detector).
 
-Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.4 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.65 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes its share out of ``va`` through a limiter of 30 fingers, and a 0.42/4 um copy takes a share out of the mirror's gate in stage B. The three NMOS sit at one V_GS, so the MIM's current splits between them and the copy on ``va`` carries about 0.48 of it. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision, below). A falling-rail pull-down holds a copy of the rail on a 10 x 10 um MIM capacitor through an lvt diode at V_GS = 0. Only a rail that falls faster than that diode's leakage (slow devices at 0 C on 1 V/ms) leaves the copy above the rail, and then a standard PMOS lifts the gate of a long NMOS that sinks ``va``. An lvt leaker of 13/0.5 um holds that gate at ground otherwise.
+Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.2 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.55 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes its share straight out of ``va``, and a 0.42/3.5 um copy takes a share out of the mirror's gate in stage B. The NMOS sit at one V_GS, so the MIM's current splits by W/L and the copy on ``va`` carries about half of it. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision), and the third revision's falling copy ran through a limiter of 30 fingers beside a falling-rail pull-down, both gone in the fourth revision.
 
 The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
 
@@ -27,7 +27,7 @@ The supply current row is judged at tt and 27 C only, where the monitor draws 14
 Layout and extraction
 ---------------------
 
-layout/draw_core.py draws the core from the device sizes of cells/ in 133 x 144 um (19,125 um2). DRC, LVS and the planted fault pass (core). The table gives the wiring capacitance that Magic extracts (the netlist of the sign-off run) next to the estimates that the undrawn leaves once carried. The extracted figures hold wiring and the wells by area only (about 0.12 fF/um2, with no sidewall), and the devices' own junctions and gates come on top.
+layout/draw_core.py draws the core from the device sizes of cells/ in 90 x 142 um (12,774 um2), down from 133 x 144 um (19,125 um2) before the fourth revision took out the falling limiter and the falling-rail pull-down. DRC, LVS and the planted fault pass (core). The table gives the wiring capacitance that Magic extracts (the netlist of the sign-off run) next to the estimates that the undrawn leaves once carried. The extracted figures hold wiring and the wells by area only (about 0.12 fF/um2, with no sidewall), and the devices' own junctions and gates come on top.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +38,9 @@ layout/draw_core.py draws the core from the device sizes of cells/ in 133 x 144 
      - To other nets (fF)
      - Estimate (fF)
    * - ``va``
-     - 61.7
-     - 10.6
-     - 33.6
+     - 50.8
+     - 6.8
+     - 13.0
      - 40 to vss
    * - ``vb``
      - 4.5
@@ -54,13 +54,13 @@ layout/draw_core.py draws the core from the device sizes of cells/ in 133 x 144 
      - 10 to vss
    * - stack nodes g1 to g4c
      - 21 to 29
-     - 0 to 22
+     - 0 to 23
      - 25 to 47
      - 33 to 45 to vss
    * - ``g4``, ``nf``
-     - 15.6, 5.0
-     - 0.5, 1.3
-     - 33.8, 12.9
+     - 14.2, 5.4
+     - 2.3, 2.1
+     - 32.6, 12.2
      - 28, 7 to vss
    * - mirror gate ``g``
      - 11.7
@@ -70,7 +70,7 @@ layout/draw_core.py draws the core from the device sizes of cells/ in 133 x 144 
 
 - The stack nodes carry about 20 to 30 fF of well to vss each with the 0.5 um fingers, against 31 to 44 fF with the first 0.7 um fingers. The wells are mostly finger pitch and enclosure, so they shrank less than the gate area.
 - Each stack node couples 25 to 47 fF to its neighbours. Those nodes move together with the rail, so the coupling moves little charge.
-- ``va`` carries more than the estimate to vss because MP1's well and the falling limiter's 30-finger well are ``va``, and its bus runs across the stack.
+- ``va`` carries more than the estimate to vss because MP1's well is ``va`` and its bus runs across the stack. The table is Magic's C elements only. ``make va_load`` gives ``va``'s whole small-signal load just below the trip by contributor (below).
 - The mirror gate carries about 34 fF to vss and to nodes that do not follow the rail, the charge that the gate drag removes on a falling rail.
 - The kit has no n-well to substrate device that Magic extracts (parasitic_diode_ps2nw has no extraction rule), so no well junction on a switching node could come back as a drawn diode. The wells stay as Magic's area capacitance.
 
@@ -189,7 +189,7 @@ Failures of the first drawn core
   - A 20 or 24-finger limiter with a 1/0.5 um lvt clamp from its plate to ground brought that to 0.20 V and the sf hysteresis to 35 to 42 mV, but the clamp's leakage loads ``va`` at DC, the largest trim step rose to 49.7 mV at tt and the falling lag at ss_cold to 9.4 to 9.9 mV. A 0.42/1 um clamp kept the steps at 48.1 mV but lost the falling-rail drag again (0.33 V), and the sf trigger was still 16 to 25 mV early.
 
   Each limiter left a CI row within 0.6 mV of its limit, so the direct capacitor was kept until the third revision replaced it (below).
-- **No reassert at ss and 0 C on 1 V/ms** (first drawn core, crossings). ``va`` was still 0.43 V as the falling rail passed 0.5 V (0.28 V on the slow ramp), and the bias leg's picoamps could not follow a 1 V/ms rail. The third revision's falling mirror and new bias leg did not close it at ss and sf (Open failures, below).
+- **No reassert at ss and 0 C on 1 V/ms** (first drawn core, crossings). ``va`` was still 0.43 V as the falling rail passed 0.5 V (0.28 V on the slow ramp), and the bias leg's picoamps could not follow a 1 V/ms rail. The third revision's falling mirror and new bias leg did not close it at ss and sf, and the fourth revision's falling copy without a limiter did (below).
 - **Late release on a fast falling rail at ff and 0 C** (first drawn core, crossings, 1 V/ms). The mirror's V_SG sagged to about 0.13 V against about 0.2 V at DC on the falling ramp, so stage B released only at a 0.5 V rail (hysteresis 358 mV). The gate drag of the third revision fixed it: ff at 0 C on 1 V/ms now reasserts at 0.721 V with 68.2 mV of hysteresis (grid).
 - **The lag rows kept little margin** on the first drawn core (9.5 mV falling at ss_cold). With the third revision the worst lag over the five corners is 9.1 mV, rising at fs (sign-off).
 
@@ -208,11 +208,105 @@ The drawn core met every row at tt, ss_cold and ff_hot, but only because CI pair
 - **hold lost to MP6 on the extracted core.** ``hold`` reached only 0.275 V at a 0.35 V rail at tt, 0 C on 1 V/ms, because its wiring to vss and to the mirror gate divided its MIM's coupling to the rail, and MHold then let ``vc`` rise while the mirror gate was still settling (a false release at 0.38 to 0.40 V). ``hold`` is now the outer bus of the core channel, drawn short, and its MIM went from 7 x 7 to 10 x 10 um, which gives 0.307 V at that point and 0.310 V at ss, 0 C on 0.1 V/ms (by-hand deck on the extracted core).
 - **Stage B's lag at fs.** Sizing stage B alone at fs moved the falling lag from 13.5 mV by at most 1.6 mV for each change: MP6 at 0.42/2, 0.42/1 and 0.42/4 um, the finisher at 0.42/1 um, MH's switch at 0.42/0.5 um or of standard Vt, MN2 and MH at 6/1 um (lag at fs). 150 fingers of MN1 with a 0.42/2 um MP6 reached 10.5 mV at 2 nA more current. None was kept, since the gate drag above brought fs to 9.1 and 7.6 mV.
 
+Fourth revision: the netlist that signs off
+-------------------------------------------
+
+Magic gives the diffusion of a net that touches no device terminal to one terminal on that net, whatever well that terminal sits in. It sums a net's p+ diffusion onto one PMOS terminal, and the drawn core's p-taps on vss (136.3 um2 and 677.9 um of edge in the third revision's GDS, every one outside the n-wells) became the source area of a PMOS dummy in ``va``'s n-well (``as`` = 149.5 um2, ``ps`` = 760.9 um). ngspice then simulated about 200 fF of p+ to n-well junction from ``va`` to vss, the largest single load on ``va``. The silicon has no such junction, because the taps sit in the substrate.
+
+Every row, in both configurations, is now judged on Magic's netlist less exactly the taps' area and perimeter. ``make netlist`` draws the core, takes Magic's own netlist from a build-only configuration (layout/detector_core.toml, with no ``extracted`` key), and ``scripts/substrate_taps.py`` measures the p-tap outside every n-well in the GDS (tap under p+ implant, the cut edges that gdstk draws into a ring not counted), takes that area and perimeter off the one PMOS terminal on vss that holds them, and checks that nothing else changed. signoff/detector_core.toml and signoff/rail_monitor.toml name the result as the core's ``extracted`` netlist. The script fails where no PMOS terminal on vss holds the taps, where more than one could, where the holder has less perimeter than the taps, and on a missing or garbled GDS or netlist. The circuit faults rebuild the netlist, and the layout fault only redraws, since LVS runs Magic on the broken drawing.
+
+The review's probe on the third revision's netlist with the taps' share removed (lag bench by hand, code 100):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pairing
+     - As signed off
+     - Without the taps' junction
+     - Also without the 0.4 pF rising MIM
+   * - tt, 27 C, 0.1 V/ms
+     - 37.1 mV, lags 5.4 / 3.9
+     - 36.1 mV, 4.9 / 3.5
+     - 37.6 mV, 6.4 / 3.5
+   * - sf, 27 C, 0.1 V/ms
+     - 40.9 mV, 3.9 / 8.6
+     - 8.7 mV, -12.1 / -7.6
+     - 42.6 mV, 21.9 / -7.6
+   * - ss, 0 C, 0.01 V/ms
+     - 32.4 mV
+     - 27.4 mV, 1.0 / 1.2
+     - 38.4 mV, 12.0 / 1.0
+   * - sf, 0 C, 0.1 V/ms
+     - 440 mV, 210 / 204
+     - 122 mV, 125 / -29
+     - 137 mV, 144 / -32
+   * - ss, 0 C, 1 V/ms
+     - no reassert
+     - reasserts at 0.451 V
+     - reasserts at 0.455 V
+
+The same lumping still puts 24 to 28 um2 of each of five stack nodes' diffusion on a dummy in the well of the node above it (``g1``, ``g2a``, ``g2``, ``g4a`` and ``g4c``). Each is about 30 fF of junction across one unit's drop (about 50 mV), and the two nodes move together with the rail, so on a ramp it carries only C times the drop's change, well under 1 pA at 1 V/ms (estimate). It is left in place.
+
+``va``'s load just below the trip on the signed-off netlist, code 100 at a 0.8 V rail (``make va_load``, extracted, after the re-sizing below), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Contributor
+     - tt, 27 C
+     - ss, 0 C
+     - sf, 27 C
+   * - Magic's C to vss (MP1's wells and the bus)
+     - 50.8
+     - 50.8
+     - 50.8
+   * - dummies in ``va``'s well (the rest of vss's p+ diffusion, lumped on one of them)
+     - 26.5
+     - 28.3
+     - 28.5
+   * - MP1's drains
+     - 14.0
+     - 15.0
+     - 15.1
+   * - MN2's gate, to vss and to ``x`` and ``vb``
+     - 7.6 and 10.6
+     - 8.4 and 7.8
+     - 7.3 and 12.0
+   * - MH's gate, to vss and to ``h`` and ``x``
+     - 6.7 and 12.8
+     - 8.0 and 8.9
+     - 6.1 and 15.0
+   * - rising limiter, to its plate ``m``
+     - 8.3
+     - 7.6
+     - 8.0
+   * - wiring to the rail
+     - 6.8
+     - 6.8
+     - 6.8
+   * - all, of which to vss
+     - 160.1, 107.8
+     - 156.8, 111.9
+     - 165.0, 109.4
+
+Before the re-sizing ``va`` carried 236 fF at tt, 118 fF of it to vss, and 41 fF more to the falling limiter's plate. With the taps' junction it had carried about 200 fF more to vss.
+
+Stage A's compensation was sized again on this netlist at the five corners and at the grid's cold, fast points, with 40 fF more from ``va`` to vss for the brown-out chain's planned MN2_2 and MH2 (6/1 um each). That load is the two gates' ac capacitance at the trip, 31.7 to 40.3 fF over tt, ss at 0 C, sf and fs (ac runs of the lone devices at their operating point), and it was added to copies of the netlist for these runs only. "By hand" below is the lag deck of ``make crossings`` run on such copies.
+
+- **The rising compensation led at sf.** Without the junction the 0.4 pF rising MIM pushed more into ``va`` than its wells take at sf, and the monitor released 10.6 mV before its slow-ramp trigger (hysteresis 11.0 mV). With 0.25 pF and the 40 fF the sf hysteresis was 25.1 mV, and with 0.2 pF 30.1 mV (rise lag +4.4 mV), while ss_cold's rising lag went from 1.5 to 7.5 mV (by hand). The rising MIM is now 0.2 pF (10 x 10 um). Its limiter stays at 6 of MP1's 15 fingers, 0.4·I_A against the plan's guide of 0.3·I_A, because no point of the grid releases early with it (grid_early) and a smaller share only adds lag where the limiter binds, at slow PMOS and 0 C.
+- **The falling limiter starved the cold, fast reassert.** With the 40 fF on ``va`` and 0.2 or 0.25 pF rising, ss and sf at 0 C on 1 V/ms no longer reasserted, with ``va`` still at 0.62 and 0.77 V as the falling rail passed 0.5 V (by hand). The falling mirror's limiter of 30 of MP1's fingers caps its current at 2·I_A, a few tens of picoamps there, against about S times 250 fF of well charge. A 15-finger limiter made sf at 0 C on 0.1 V/ms reassert 207 mV late instead of 36 mV. Without the limiter the copy sinks the MIM's share of S·C directly. It is off at DC, since its gate is at vss and ``f`` sits at vss, and off on a rising rail, where ``f`` sits above vss. Every point of the grid then reasserted, ss at 0 C on 1 V/ms at 0.429 V and sf at 0.638 V, and the CI corners did not move (by hand). The limiter and its 30 fingers of well on ``va`` are gone.
+- **The falling MIM then overshot at sf.** With the limiter's well off ``va`` the 0.65 pF falling MIM led by 7.6 mV at sf, which left 20.6 mV of hysteresis without the 40 fF. 0.4 pF lagged by 6.9 mV but lost the reassert at ss and sf at 0 C on 1 V/ms with the 40 fF, and 0.5 pF lost it at sf (by hand). The falling MIM is 0.55 pF (16.5 x 16.5 um). The gate drag, whose share of the MIM's current is set by its own W/L against the two 1/1 um diodes, went from 0.42/4 to 0.42/3.5 um, so it carries about the current that it drew from 0.65 pF. With both at sf, 27 C on 0.1 V/ms the hysteresis is 26.1 mV without the 40 fF and 33.6 mV with it, and every cold, fast point reasserts both ways (by hand).
+- **The falling-rail pull-down did nothing.** Without it no probed point moved by more than 5 mV of ``va`` (by hand at ss, 0 C on 1 V/ms). Its nodes were not probed. The third revision had already seen its sense PMOS fail to fire at sf, and a held copy of the rail one junction drop above a falling rail may not reach a standard PMOS's threshold at slow devices and 0 C (estimate). It is gone with its 10 x 10 um MIM.
+- **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM), so the falling mirror and the gate drag stay.
+
+The reassert levels at 0 C on 1 V/ms on the signed-off netlist, with nominal passives, are 0.737 V at tt, 0.444 V at ss, 0.725 V at ff, 0.638 V at sf and 0.538 V at fs (crossings). Before this revision ss and sf never reasserted there, and fs reasserted at 0.549 V.
+
 Open failures
 -------------
 
-- **No reassert at slow PMOS, 0 C on 1 V/ms.** At ss and sf at 0 C on 1 V/ms the monitor still does not reassert before the rail has gone (grid). The well charge of the stack is about S·250 fF, 250 pA, against an I_A of some tens of picoamps, and the falling limiter, MP1 and the gate drag together do not bring ``va`` under V_B while the rail is above 0.25 V. The hysteresis and lag are only recorded on 1 V/ms at 0 C, but ``grid_function`` is judged there and stays listed with its figures.
-- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 11 pairings miss them. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (lags of about 200 mV each edge, hysteresis near 445 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (74 to 81 mV rising). There I_A is a few tens of picoamps, and the rising limiter caps the compensation at 0.4·I_A, while a larger rising limiter lets ``va`` ride up with a fast rail at sf. Function holds at each of them, and no release comes early. Each miss is listed in signoff/pending.
+- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 12 pairings miss them, every one by lagging but sf at 0 C on 0.1 V/ms, whose falling edge also leads by 14.2 mV, the safe side. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 130 mV, hysteresis of 136 and 152 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising). There I_A is a few tens of picoamps and the rising limiter caps the compensation at 0.4·I_A, while a larger rising limiter lets ``va`` ride up with a fast rail at sf. Function holds at every pairing, and no release comes early. Each miss is listed in signoff/pending.
+- **The hysteresis at sf is 26 mV** on the signed-off netlist (sign-off), inside the row's 20 to 60 mV but short of the 30 mV aim. It is about 34 mV with the brown-out chain's gates on ``va``, for which the compensation was sized (by hand, fourth revision).
+- **The rising lag at fs is 9.7 mV** against 10 mV (sign-off). It is stage B's: vb's charge against K·I_L at weak NMOS (design review R21). The compensation leaves it where it was.
 - **Temperature stretch.** The untrimmed shift to 70 C is +101.7 to +138.0 mV over the five corners against the stretch row's 80 mV (sign-off). The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs of the first stage A, not run again on the 0.5 um fingers). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 14.7 nA (sign-off).
 - **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.

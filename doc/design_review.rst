@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23). A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
 
 Runs named below:
 
@@ -24,13 +24,13 @@ Runs named below:
    * - R1
      - ss at 0 C on a 1 V/ms rail: leakers 18 to 250 pA against well loads of tens of fF give 90 to 180 mV of lag.
      - Breaks hysteresis, function and temp_shift_cold.
-     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. At ss, 0 C on 1 V/ms the monitor still never reasserts (R17).
-     - hysteresis, function and the lag rows at every corner (sign-off). ``grid_function`` at ss, 0 C on 1 V/ms (listed in signoff/pending), and the crossings with ``va`` on the falling ramp and the mirror's V_SG.
+     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. Since the fourth revision's falling copy without a limiter (R30), ss at 0 C on 1 V/ms reasserts at 0.444 V.
+     - hysteresis, function and the lag rows at every corner (sign-off). ``grid_function`` at ss, 0 C on 1 V/ms (sign-off), and the crossings with ``va`` on the falling ramp and the mirror's V_SG.
    * - R2
      - The falling edge of ``vc`` waits on MP5's leakage, so ``rst_n`` may never reassert on a fast falling rail.
      - Breaks function at the crossing.
      - A long-L NMOS finisher gated by ``vb`` pulls ``vc`` down. Stage C follows B within 1 mV on both edges at the CI corners (block, n_detector).
-     - function counts the reassert at every corner (sign-off). The missing reassert at ss, 0 C on 1 V/ms comes from stage B (R10, R16) and stays listed.
+     - function counts the reassert at every corner (sign-off). The reassert at ss, 0 C on 1 V/ms, once missing through stage B and ``va`` (R10, R16), is now judged in ``grid_function``.
    * - R3
      - Well capacitance is missing from schematics and understated by Magic's area-only extraction.
      - Hides lag margin.
@@ -104,8 +104,8 @@ Runs named below:
    * - R16
      - On a fast falling rail ``va`` stays up and the monitor never reasserts.
      - Breaks function at the crossing.
-     - Stage A's falling mirror takes S times 0.65 pF out of ``va`` through a limiter of 30 of MP1's fingers, and a tenth of the same current drags the mirror's gate down (R17, R18). At ss and sf at 0 C on 1 V/ms the monitor still does not reassert.
-     - ``grid_function`` at every corner (sign-off), listed in signoff/pending at ss and sf, 0 C on 1 V/ms.
+     - Stage A's falling mirror takes its share of S times 0.55 pF straight out of ``va``, and a twentieth of the same current drags the mirror's gate down (R18, R30). Every process reasserts at 0 C on 1 V/ms, ss at 0.444 V and sf at 0.638 V (crossings). With the third revision's 30-finger limiter on that copy ss and sf never did.
+     - ``grid_function`` at every corner (sign-off).
    * - R17
      - The 2.0 pF capacitor on ``va`` pushed S·C into ``va`` before the stack conducted. Where that exceeded I_A, ``va`` rode up with the rail: sf at 27 C on 0.1 V/ms released 91 mV early (-54.7 mV of hysteresis), and tt at 0 C on 1 V/ms released at a 0.369 V rail.
      - Breaks function, the trimmed trigger and the hysteresis at a standard corner on the typical ramp.
@@ -131,6 +131,51 @@ Runs named below:
      - Misses the aim for CI.
      - The trim, temperature and model ramps end at a 1.3 V rail, past every trigger they record, and the grid bench runs its reference ramp only where the slope is not already the reference. The samples and corners are kept.
      - ``.ci/run`` on a clean clone, timed in the README.
+   * - R24
+     - Magic gave the substrate taps' p+ diffusion (136.3 um2, 678.7 um) to a PMOS dummy in ``va``'s n-well, so ngspice simulated about 200 fF of junction from ``va`` to vss that the silicon lacks. Without it the third revision released 12.1 mV early at sf and its hysteresis there was 8.7 mV.
+     - The sign-off judged a circuit that is not the silicon, and a locked row failed at sf in silicon.
+     - Both configurations sign off on Magic's netlist less exactly the taps' area and perimeter, taken off the PMOS terminal that holds them by scripts/substrate_taps.py, which checks that nothing else changed. The stack nodes' smaller lumps are left in place, with their estimated effect in the design notes.
+     - tests/test_substrate_taps.py (a netlist that still carries the taps, one that lost more, a missing holder, missing or garbled inputs); every row of both configurations (sign-off, core).
+   * - R25
+     - The ramp compensation was sized against that junction: on the corrected netlist the 0.4 pF rising MIM led by 12.1 and 7.6 mV at sf.
+     - A locked row at sf, the lag rows, and area and current for a load that does not exist.
+     - Sized again on the corrected netlist: 0.2 pF rising, 0.55 pF falling without its 30-finger limiter, the falling-rail pull-down removed, and the gate drag set by its own W/L. The core went from 19,125 to 12,774 um2 (design notes, fourth revision).
+     - The locked rows and the lag rows at the five corners (sign-off); grid_function and grid_early; ``make crossings``.
+   * - R26
+     - temp_shift_cold at sf sat 5 mV inside its limit before the brown-out chain loads ``va``.
+     - The brown-out chain would break a locked row.
+     - The sf cold shift is now well inside its limit (sign-off), with 40 fF for B2's gates counted while sizing. The hysteresis at sf is 26 mV on the signed-off netlist and about 34 mV with B2's load, so the 30 mV aim holds only once the brown-out chain is in.
+     - temp_shift_cold and temp_shift_hot at the five corners (sign-off); sf at 0 C on 0.1 V/ms (crossings).
+   * - R27
+     - model_trigger, once met at ff_hot, went back into pending at 12.0 mV.
+     - A met row eased.
+     - See the model's section of the design notes for the fit that followed.
+     - model_trigger at the five corners (sign-off).
+   * - R28
+     - CI took 27 min 19 s against the 30-minute aim before the brown-out chain.
+     - Leaves no room for the brown-out chain.
+     - A mismatch sample of the trim bench searches for its code in two to four ramps in one ngspice process instead of eight, the nominal run at tt still ramps every code, and the tempco bench runs its three temperatures in one process. Every row, corner and sample is kept.
+     - ``.ci/run`` on a clean clone, timed in the README.
+   * - R29
+     - Once a configuration names an ``extracted`` file, ``signoff extract`` on it returns that file, which a clean clone does not have, and a circuit fault's patched schematic no longer matched the named netlist.
+     - CI fails on a clean clone, or a fault stops counting.
+     - Magic's own netlist comes from a build-only configuration outside signoff/ (``make netlist``). The two circuit faults build with ``make netlist``, and the layout fault with ``make layout`` alone.
+     - ``.ci/run`` on a clean clone; the three faults (sign-off, core).
+   * - R30
+     - Taking out falling compensation could lose the reassert on a cold, fast power-down, unseen under one pending grid row.
+     - The chip left out of reset on a fast power-down.
+     - The falling copy lost its limiter instead, and every point of the grid reasserts, so no grid point stands in pending. The gate drag's share is set by its own W/L (0.42/3.5 um). The reassert levels at 0 C on 1 V/ms are recorded in the design notes.
+     - grid_function at all 45 points (sign-off); ``make crossings``.
+   * - R31
+     - MN2_2 and MH2 at 12/2 um would put a third of the junction back on ``va``.
+     - A stage A sized without B2's load would break with it.
+     - The compensation was sized with 40 fF on ``va``, the ac gate capacitance of two 6/1 um devices at the trip (31.7 to 40.3 fF). The runs with and without it are in the design notes.
+     - By-hand runs with the load (design notes); the lag rows and brown-out rows once B2 is built.
+   * - R32
+     - The rising limiter (6 of MP1's 15 fingers, 0.4·I_A) does not follow the plan's 0.3·I_A guide.
+     - A budget the design does not follow, at the corner that released early.
+     - The limiter keeps 0.4·I_A, written beside its size in the netlist. grid_early decides, and no point of the grid releases early with 0.2 pF behind it.
+     - grid_early at all 45 points (sign-off).
 
 R20 and R22 belong to the brown-out chain and come with it.
 

@@ -2,7 +2,7 @@
 
 The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
 
-The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp, each limited to a share of stage A's leaker current, so the ramp moves each edge by less than 10 mV at every corner and never makes a release early. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist.
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp. The rising one is limited to a share of stage A's leaker current, so it never makes a release early, and the falling one is not, so a fast power-down reasserts the output even at slow PMOS and 0 C. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist, as the next section describes.
 
 ```
  vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
@@ -14,6 +14,10 @@ The core is a cascade of three generalized voltage detectors, after "A Novel and
   └─────┬──────┘     └────────────┘  vc  └────────────┘      └────────────┘
    trim2..trim0                  (detector_core)               (output_buffer)
 ```
+
+## The netlist that signs off
+
+Magic gives the diffusion of a net that touches no device terminal to one terminal on that net, whatever well that terminal sits in. In the drawn core it puts the substrate taps' p+ diffusion on vss (about 131 um2) on a PMOS dummy in the n-well of stage A's output `va`, so a simulation of Magic's netlist carries about 200 fF of p+ to n-well junction from `va` to vss that the silicon lacks, since the taps sit in the substrate. Both configurations therefore sign off on Magic's netlist less exactly the taps' area and perimeter. `make netlist` draws the core, takes Magic's own netlist from the build-only configuration layout/detector_core.toml, and `scripts/substrate_taps.py` measures the taps in the GDS, takes them off the one PMOS terminal on vss that holds them, checks that nothing else changed, and writes build/silicon/detector_core.spice, which signoff/ names as the core's `extracted` netlist. The design notes give the figures.
 
 ## Ports
 
@@ -84,9 +88,9 @@ The monitor has no logic: its trim pins are static and its only gates are the bu
 | Folder | Contents |
 |---|---|
 | cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
-| layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
+| layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, detector_core.toml, the build-only configuration from which `make netlist` takes Magic's own netlist, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
 | benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, and block benches in benches/blocks/ |
-| scripts/ | measurement code, the trim, temperature and crossing drivers, the model bench and sweeps, the datasheet generator, the device tables and a runner for block decks |
+| scripts/ | measurement code, the trim, temperature and crossing drivers, the model bench and sweeps, the datasheet generator, the device tables, a runner for block decks, substrate_taps.py, which writes the netlist that signs off, and node_capacitance.py, which splits a node's load by contributor (`make va_load`) |
 | model/ | rail_monitor.va, the Verilog-A model for OpenVAF, with the transistor top's ports |
 | tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ (one layout fault, two circuit faults) |
 | signoff/ | the two sign-off configurations (rail_monitor of kind models, detector_core of kind analog), the copies of the locked limits, and the open list |
