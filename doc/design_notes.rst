@@ -299,6 +299,8 @@ Stage A's compensation was sized again on this netlist at the five corners and a
 - **The falling-rail pull-down did nothing.** Without it no probed point moved by more than 5 mV of ``va`` (by hand at ss, 0 C on 1 V/ms). Its nodes were not probed. The third revision had already seen its sense PMOS fail to fire at sf, and a held copy of the rail one junction drop above a falling rail may not reach a standard PMOS's threshold at slow devices and 0 C (estimate). It is gone with its 10 x 10 um MIM.
 - **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM), so the falling mirror and the gate drag stay.
 
+- **The trigger sigma rose from 7.9 to 12.5 mV** (30 samples at tt, ramp, extracted, against 15 mV), and to 12.7 mV on a 0.001 V/ms ramp, so it is a DC figure. The third revision's netlist less the taps' junction gives 7.9 mV on that slow ramp. By-hand runs of the slow ramp with the same 12 seeds gave 6.9 mV on the third revision's netlist and 14.4 mV on this one, and 14.3 mV with the falling copy's drain taken off ``va``, so that copy is not the cause. The extracted devices differ only in the parts taken out, which carry no current at DC, and the draws fall on renumbered devices, so the two sets of samples are not the same draws. The cause is not traced. A sum from the device areas gives about 13 mV (MP1's 2.3 mV counting once for each of about five stack devices at code 100, the units' own and stage B's, estimate), which suggests that the earlier figure was the low one.
+
 The reassert levels at 0 C on 1 V/ms on the signed-off netlist, with nominal passives, are 0.737 V at tt, 0.444 V at ss, 0.725 V at ff, 0.638 V at sf and 0.538 V at fs (crossings). Before this revision ss and sf never reasserted there, and fs reasserted at 0.549 V.
 
 Open failures

@@ -182,7 +182,7 @@ R20 and R22 belong to the brown-out chain and come with it.
 Planted faults
 --------------
 
-Each fault is a patch under tests/faults/ that signoff applies to a copy of the project (``[[fault]]`` entries), and the layout is redrawn from the patched cells before its row runs.
+Each fault is a patch under tests/faults/ that signoff applies to a copy of the project (``[[fault]]`` entries). The circuit faults redraw the layout from the patched cells and rebuild the netlist that signs off (``make netlist``) before their row runs, and the layout fault only redraws, since LVS runs Magic on the broken drawing.
 
 .. list-table::
    :header-rows: 1
@@ -199,10 +199,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
    * - trim_groups_swapped
      - The gates of the bypass switches of groups 1 and 2 exchanged, so trim0 takes two units and trim1 one.
      - trim_monotonic
-     - The step from code 001 to 010 is -47.0 mV against +45.0 mV or more (trim bench at tt on the patched copy, extracted core). The largest step becomes 96.3 mV.
+     - The step from code 001 to 010 is -49.0 mV against +47.9 mV or more (trim bench at tt on the patched copy, extracted core less the taps' junction, fault run of the sign-off). The largest step becomes 99.0 mV.
    * - hysteresis_switch_inverted
      - The hysteresis switch gated by the buffer's middle node instead of ``vc``, which turns the feedback around B negative.
      - hysteresis
-     - The hysteresis falls to 10.0, 3.4 and 6.2 mV at tt, ss_cold and ff_hot (42.6, 34.1 and 41.6 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core).
+     - The hysteresis falls to 3.9, -0.8, 3.2, -4.4 and 5.9 mV at tt, ss_cold, ff_hot, sf and fs (26.1 to 44.3 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core less the taps' junction, fault run of the sign-off).
 
 The exchanged trim switches move the model. The model bench fits each trim pin's drop from stage A alone at codes 001, 010 and 100, and on the patched copy at tt (``signoff sim signoff/rail_monitor.toml model --corner tt``) ``drop_pin0`` moves from 45.1 to 88.7 mV and ``drop_pin1`` from 88.7 to 45.1 mV, while ``drop_fixed`` (65.0 mV) and ``drop_pin2`` (175.1 mV) stay. The model then follows the faulted transistors within 5.2 mV, so model_trigger itself does not catch the fault, and trim_monotonic does. The inverted hysteresis switch adds a port to the core, and the model bench, which opens the core by its six ports, does not run on that copy.
