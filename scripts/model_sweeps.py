@@ -32,7 +32,7 @@ def sweep(folder, card, header, temp, slope):
     labels = [f"{code:03b}" for code in CODES]
     runs = [(label, ramp_runs.code_bits(code)) for code, label in zip(CODES, labels)]
     text = ramp_runs.deck({"vdd": 1.8, "slope": slope}, runs,
-                          circuit=model_bench.model_circuit(card, header, temp), pre=[f"pre_osdi {model_bench.OSDI}"])
+                          circuit=model_bench.model_circuit(card, header, temp), pre=model_bench.model_pre())
     ramp_runs.simulate(folder, "sweep", text)
     return [ramp_runs.trigger(folder, label) for label in labels]
 
