@@ -96,6 +96,9 @@ def at_most_one(nodes, what):
     return nodes.pop() if nodes else None
 
 
+UNLIMITED = 1e3  # limiter share of a copy drawn without a limiter
+
+
 def compensation_netlist(netlist_text):
     """The ramp compensation's mirrors as drawn: each limiter's W/L over MP1's, the share of each MIM's
     current that its copy carries, and the plate nets of the rising and falling MIMs.
@@ -135,6 +138,12 @@ def compensation_netlist(netlist_text):
     if falling_out is not None:
         mirrors["limit_fall"] = sum(ratio for drain, gate, source, _, ratio in lvt
                                     if gate == "va" and {drain, source} == {"va", falling_out}) / leaker
+    elif any("va" in (device[0], device[2]) and device[1] == "vss" and "vss" not in (device[0], device[2])
+             for device in devices if "nfet" in device[3]):
+        # a falling copy straight on va has no limiter, so its limit is set far above any S·C it carries
+        falling_out = "va"
+        mirrors["limit_fall"] = UNLIMITED
+    if falling_out is not None:
         nmos = [device for device in devices if "nfet" in device[3]]
         copies = [device for device in nmos if falling_out in (device[0], device[2]) and device[1] == "vss"]
         plate = at_most_one({({device[0], device[2]} - {falling_out}).pop() for device in copies},

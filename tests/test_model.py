@@ -92,6 +92,15 @@ def test_compensation_of_the_rising_mirror_only():
     assert (mirrors["limit_fall"], mirrors["share_fall"], mirrors["plate_fall"]) == (0.0, 0.0, None)
 
 
+def test_compensation_netlist_falling_copy_without_limiter():
+    text = compensation_text("X8", "X9").replace("X14 xa_n vss f vss", "X14 va vss f vss")
+    mirrors = blocks.compensation_netlist(text)
+    assert mirrors["limit_fall"] == blocks.UNLIMITED
+    assert mirrors["share_fall"] == pytest.approx(1 / (2 + 0.105))
+    assert mirrors["plate_fall"] == "f"
+    assert mirrors["limit_rise"] == pytest.approx(2 / 4)
+
+
 @pytest.mark.parametrize("dropped, expected", [
     (("X5", "X6"), {"limit_rise": 0.0, "share_rise": 0.0, "plate_rise": None, "share_fall": 1 / 2.105}),
     (("X10",), {"limit_rise": 0.5, "share_rise": 0.0, "plate_rise": None}),
