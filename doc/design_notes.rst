@@ -100,45 +100,35 @@ The model bench (``scripts/model_bench.py``, bench ``model``) fits it at each co
 - the compensation from the netlist: each MIM by an ac run with its plate's wiring, times the share of its current that the mirror's copy carries (the W/L of the copy over that of every device at the mirror's V_GS), and k_r and k_f as the limiters' fingers over MP1's;
 - ramps on the corner's slope: A alone at the five codes with B held off, and B and C alone with ``va`` following the rail at each code's drop. scipy fits the capacitance of ``va`` (with the compensation in place, so it holds only the wells and ``va``'s load) and of ``vb`` (and the mirror gate's, when ``vb``'s measured capacitance does not give B's lag) by integrating the model's equations for one stage.
 
-Each parameter is then written as a value at 0 C plus a slope in temperature, and each capacitance as a part at code 000 plus one part for each trim pin, by least squares over the five codes. The bench ramps the model and the transistors (the extracted core) at codes 000 to 111, at 0 C and 70 C, on the corner's ramp and prints the error of each and the worst (``model.error_v``). It never uses the whole monitor's trigger in a fit.
+Each parameter is written as a value at 0 C plus a slope in temperature. Stage A's drop and slope, the wells' charge left after the compensation, B's threshold shift at the trip and the mirror's ramp current are fitted for each of the eight codes (parameters ``_000`` to ``_111``), because at ff_hot, fs and sf none of them is the sum of a part for each trim pin. C's switching level and B's threshold follow the rail as a parabola through three rails, B's threshold falls while ``vb`` stands above C's level, and ``va`` carries its own measured capacitance with its couplings to ``vb`` and ``vc``. The bench ramps the model and the transistors (the extracted core less the taps' junction) at codes 000 to 111, at 0 C and 70 C, on the corner's ramp and prints the error of each and the worst (``model.error_v``). It never uses the whole monitor's trigger in a fit.
 
-The compensation's figures come from the extracted core. The limiters give k_r = 6/15 = 0.4 and k_f = 30/15 = 2.0. The rising copy carries all of its diode's current, but the falling copy shares the MIM's current with the diode at vss and the gate drag, so it carries 1/(2 + 0.105) = 0.475 of it. The fitted ``cap_a`` now holds only what is left of the wells and may fall below zero, as far as ``va`` keeps 1 fF in all, where the mirrors alone lead the stack. A lag missed by more than 1 mV at that floor, or not met below 20 pF, stops the bench. The model bench at the five corners (sign-off configuration, extracted core) gave:
+The compensation's figures come from the extracted core. The rising limiter gives k_r = 6/15 = 0.4, and the falling copy, drawn straight on ``va``, is taken as unlimited. The rising copy carries all of its diode's current, and the falling copy shares the MIM's current with the clamp at vss and the gate drag, so it carries 1/(2 + 0.12) = 0.47 of it. A part that is not drawn gives a zero term.
+
+The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.toml model`` at the five corners, extracted core less the taps' junction):
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - C_r (pF)
-     - C_f (pF)
      - Worst error (mV)
      - At
    * - tt
-     - 0.439
-     - 0.333
-     - 4.6
-     - 011, 0 C
-   * - ss_cold
-     - 0.491
-     - 0.373
-     - 2.9
-     - 011, 0 C
-   * - ff_hot
-     - 0.389
-     - 0.296
-     - 12.0
-     - 011, 0 C
-   * - sf
-     - 0.439
-     - 0.333
-     - 15.1
+     - 0.8
      - 101, 0 C
+   * - ss_cold
+     - 0.7
+     - 101, 0 C
+   * - ff_hot
+     - 2.3
+     - 101, 0 C
+   * - sf
+     - 1.6
+     - 111, 0 C
    * - fs
-     - 0.439
-     - 0.333
-     - 12.0
-     - 011, 0 C
+     - 1.2
+     - 110, 0 C
 
-At ff_hot and fs the error sits in stage B, whose lag at 0 C is 28 to 40 mV and does not add up by trim pin (the fit puts codes 000 and 111 on the mirror gate and the middle codes on ``vb``). At sf and 0 C on 0.1 V/ms stage A alone lags 40 mV at code 000 and 301 mV at code 111, since the rising limiter holds the injection at 0.4 I_A, and the fitted ``cap_a`` (348 to 520 fF over the five codes) is not the sum of a part for each pin, so code 101 releases 15 mV early in the model.
+Before the code-by-code fit the model was 4.6 mV off at tt, 2.9 at ss_cold, 12.0 at ff_hot, 15.1 at sf and 12.0 at fs (third revision's netlist), because stage B's lag at 0 C (28 to 40 mV at ff_hot and fs) and stage A's limited compensation at sf did not add up by trim pin. On the netlist without the taps' junction, before the code-by-code fit, it was 4.4, 3.0, 12.0, 14.8 and 12.0 mV. Every block deck now holds one copy of the core and each ramp stops just past the level that it records, so the five corners take 3 min 22 s at ``-j 5`` (23 core-minutes).
 
 Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
 

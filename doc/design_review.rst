@@ -149,7 +149,7 @@ Runs named below:
    * - R27
      - model_trigger, once met at ff_hot, went back into pending at 12.0 mV.
      - A met row eased.
-     - See the model's section of the design notes for the fit that followed.
+     - Stage A's drop, slope and well charge, B's threshold at the trip and the mirror's ramp current are fitted for each of the eight codes from block runs, never from the whole monitor's trigger. The worst error is 0.7 to 2.3 mV over the five corners, 2.3 mV at ff_hot (model bench, design notes).
      - model_trigger at the five corners (sign-off).
    * - R28
      - CI took 27 min 19 s against the 30-minute aim before the brown-out chain.

@@ -30,7 +30,7 @@ Magic gives the diffusion of a net that touches no device terminal to one termin
 
 ## Results
 
-The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms), ff_hot (70 C, 1 V/ms), sf and fs (27 C, 0.1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge), and so are the two grid rows, which ramp code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner: one release and one reassert at each of the 45 points, and no release more than 10 mV before the 0.01 V/ms trigger at the same corner and temperature. The model row compares the Verilog-A model, fitted at each corner by the model bench from block runs of the extracted core, with the extracted core itself at codes 000 to 111, 0 C and 70 C, on the corner's ramp. Open items, the grid points that fail and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
+The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the README's test command, at the corners tt (27 C, 0.1 V/ms), ss_cold (0 C, 0.01 V/ms), ff_hot (70 C, 1 V/ms), sf and fs (27 C, 0.1 V/ms), with 30 mismatch samples for the trigger sigma and 20 a corner for the trimmed trigger, which runs at 27 C at every corner. Every figure comes from the detector core extracted from its layout, less the substrate taps' junction (above), with the output buffer and the load cell as schematics. The sign-off tool marks such a mixed netlist "on the schematic", and its log names detector_core as extracted. The two lag rows are the project's own (ramp against a ramp 1000 times slower, 10 mV an edge), and so are the two grid rows, which ramp code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner: one release and one reassert at each of the 45 points, and no release more than 10 mV before the 0.01 V/ms trigger at the same corner and temperature. The model row compares the Verilog-A model, fitted at each corner by the model bench from block runs of the extracted core, with the extracted core itself at codes 000 to 111, 0 C and 70 C, on the corner's ramp. Open items and the crossings that fail outside CI are listed in signoff/pending, doc/crossings.rst records every crossing, and the design notes (doc/design_notes.rst) explain each failure.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
