@@ -70,7 +70,7 @@ Electrical characteristics
 
 Every figure below comes from ``signoff run signoff/rail_monitor.toml``. The limits are the specification's, together with the project's own rows for the switch drop and the ramp lag. The typical figure is the one at tt. Where a row has only mismatch samples at tt (the trimmed trigger), the typical figure is that of the nominal trim run at tt. The worst figure is the one nearest its limit, or furthest outside it, over every corner and mismatch sample of the row.
 
-In every testbench the detector core is the netlist extracted from its layout, while the output buffer and the load cell are schematics. The sign-off tool therefore marks each row as a schematic figure, and the Source column gives the real mix. The model row compares the Verilog-A model with the extracted core. A row that was not measured, or was missed, says so in the Status column. Stretch rows gate nothing.
+In every testbench the detector core is the netlist extracted from its layout, less the substrate taps' junction that the extraction lumps onto ``va``, while the output buffer and the load cell are schematics. The sign-off tool therefore marks each row as a schematic figure, and the Source column gives the real mix. The model row compares the Verilog-A model with the extracted core. A row that was not measured, or was missed, says so in the Status column. Stretch rows gate nothing.
 
 .. include:: generated/characteristics.rst
 
@@ -136,7 +136,7 @@ A fast ramp makes each edge late. On a rising rail the trigger comes a little ab
 Ramps, temperatures and processes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. At slow PMOS and 0 C on 1 V/ms the monitor releases once but does not reassert before the rail has gone, and at slow PMOS and 0 C even on 0.1 V/ms it releases and reasserts about 200 mV late. No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
+A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. Every point releases once and reasserts once. At slow PMOS and 0 C the release comes late, about 125 mV after the slow ramp's trigger at sf on 0.1 V/ms and 300 to 480 mV at ss and sf on 1 V/ms, and a fast power-down there reasserts at 0.44 to 0.64 V. No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
 
 .. include:: generated/grid.rst
 

@@ -130,6 +130,8 @@ The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.t
 
 Before the code-by-code fit the model was 4.6 mV off at tt, 2.9 at ss_cold, 12.0 at ff_hot, 15.1 at sf and 12.0 at fs (third revision's netlist), because stage B's lag at 0 C (28 to 40 mV at ff_hot and fs) and stage A's limited compensation at sf did not add up by trim pin. On the netlist without the taps' junction, before the code-by-code fit, it was 4.4, 3.0, 12.0, 14.8 and 12.0 mV. Every block deck now holds one copy of the core and each ramp stops just past the level that it records, so the five corners take 3 min 22 s at ``-j 5`` (23 core-minutes).
 
+The code-by-code model gives no trigger at 172 of the 3,000 points of ``make sweeps`` (doc/model_sweeps.rst, model figures). 16 runs stop with ngspice's time step too small (tt at 65 C on 0.01 V/ms, sf at 70 C on 0.001 V/ms), and 156 do not release within the sweep's ramp, mostly on 10 V/ms and at slow PMOS and 0 to 30 C on 1 V/ms, where the transistors' own triggers at code 100 reach 1.04 to 1.22 V (crossings). Neither is traced yet, and the open list carries it.
+
 Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
 
 - **Stage B's lag could not be one capacitance on ``vb``.** At ff and 0 C on 1 V/ms the transistors lag 40 mV (code 000) to 67 mV (code 111) in stage B alone. A ``vb`` large enough for that cannot follow the rail before the trip, so the model released at a 0.53 to 0.56 V rail (error up to 0.40 V). The transistors' mirror carries more current on the ramp (V_SG 0.209 V against 0.199 V at DC at code 000), so the model's mirror gate got capacitance to vss. ``vb`` keeps the capacitance of its ac run (42 fF at tt), and the gate takes the rest.

@@ -36,32 +36,32 @@ The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the
 |---|---|---|---|---|---|---|---|
 | releases once, rail to rail, at typical (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | releases once, rail to rail, at every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77522 | V | fs temp=27 sample 18 | 0.77522 | 0.82472 | met on the schematic |
-| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.19299 | V | tt | 0.19299 | 0.19299 | met on the schematic |
-| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14751 | V | tt | 0.14751 | 0.14751 | met on the schematic |
-| largest step between adjacent codes | at most 0.05 | 0.049499 | V | tt | 0.049499 | 0.049499 | met on the schematic |
-| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.047499 | V | tt | 0.047499 | 0.047499 | met on the schematic |
-| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.0079291 | V | tt, sigma of 30 samples | 0.0079291 | 0.0079291 | met on the schematic |
-| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.14463 | V | sf | -0.058474 | 0.14463 | met on the schematic |
-| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.13803 | V | fs | 0.10171 | 0.13803 | met on the schematic |
-| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.14463 | V | sf | -0.058474 | 0.14463 | missed on the schematic (stretch) |
-| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.13803 | V | fs | 0.10171 | 0.13803 | missed on the schematic (stretch) |
-| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.03239 | V | ss_cold | 0.03239 | 0.043586 | met on the schematic |
+| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77522 | V | fs temp=27 sample 17 | 0.77522 | 0.82274 | met on the schematic |
+| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.19337 | V | tt | 0.19337 | 0.19337 | met on the schematic |
+| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14763 | V | tt | 0.14763 | 0.14763 | met on the schematic |
+| largest step between adjacent codes | at most 0.05 | 0.04962 | V | tt | 0.04962 | 0.04962 | met on the schematic |
+| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.047878 | V | tt | 0.047878 | 0.047878 | met on the schematic |
+| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.012549 | V | tt, sigma of 30 samples | 0.012549 | 0.012549 | met on the schematic |
+| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.063 | V | sf | -0.056623 | 0.063 | met on the schematic |
+| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.13841 | V | fs | 0.1039 | 0.13841 | met on the schematic |
+| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.063 | V | sf | -0.056623 | 0.063 | met on the schematic (stretch) |
+| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.13841 | V | fs | 0.1039 | 0.13841 | missed on the schematic (stretch) |
+| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.026092 | V | sf | 0.026092 | 0.044275 | met on the schematic |
 | output edges on a 0.1 V/ms ramp with 20 mV pp of 10 kHz ripple | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | output excursions above 100 mV between a 0.25 V rail and the release edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 14.699 | nA | tt | 14.699 | 14.699 | met on the schematic |
-| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 | 0.015071 | V | sf | 0.002942 | 0.015071 | missed on the schematic |
-| largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.10254 | mV | tt | 0.10254 | 0.10254 | met on the schematic |
-| rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.00913 | V | fs | 0.0035 | 0.00913 | met on the schematic |
-| falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.008613 | V | sf | 0.003365 | 0.008613 | met on the schematic |
-| releases once and reasserts once, rail to rail, at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms (1 = yes), code 100 | at least 1 | 0 |  | ss_cold slope=1.0 temp=0 | 0 | 1 | missed on the schematic |
-| trigger on the ramp minus trigger on 0.01 V/ms at the same corner and temperature, code 100 | at least -0.01 | -0.001627 | V | sf slope=1.0 temp=70 | -0.001627 | 0.60507 | met on the schematic |
+| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 14.69 | nA | tt | 14.69 | 14.69 | met on the schematic |
+| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 | 0.002302 | V | ff_hot | 0.000731 | 0.002302 | met on the schematic |
+| largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.1027 | mV | tt | 0.1027 | 0.1027 | met on the schematic |
+| rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.009728 | V | fs | -0.000149 | 0.009728 | met on the schematic |
+| falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.00772 | V | fs | -0.002149 | 0.00772 | met on the schematic |
+| releases once and reasserts once, rail to rail, at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms (1 = yes), code 100 | at least 1 | 1 |  | tt slope=0.01 temp=0 | 1 | 1 | met on the schematic |
+| trigger on the ramp minus trigger on 0.01 V/ms at the same corner and temperature, code 100 | at least -0.01 | -0.001149 | V | sf slope=0.1 temp=27 | -0.001149 | 0.47833 | met on the schematic |
 
 The drawn core's own configuration, `signoff run signoff/detector_core.toml`, passes DRC, LVS and its planted layout fault, and judges the core alone with `vc` loaded by the output buffer:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| detector core alone, vc loaded by the output buffer: rising release minus falling reassert on the corner's ramp | at least 0.02, at most 0.06 | 0.032246 | V | ss_cold | 0.032246 | 0.043407 | met |
+| detector core alone, vc loaded by the output buffer: rising release minus falling reassert on the corner's ramp | at least 0.02, at most 0.06 | 0.026548 | V | sf | 0.026548 | 0.044147 | met |
 
 ![Layout of the detector core](doc/detector_core_layout.png)
 
@@ -79,7 +79,7 @@ Pass the tests (pytest on the measurement code, the layout drawn and the Verilog
 
     make check
 
-`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 25 min 43 s on this machine's 8 cores (exit 0): the drawn core's configuration ends SIGNOFF PASS, and rail_monitor ends SIGNOFF OPEN, with model_trigger (12.0 to 15.1 mV at ff_hot, fs and sf) and grid_function (no reassert at ss and sf, 0 C on 1 V/ms) as its two open rows. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives outside CI (about 14 minutes at `JOBS=5`) and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
+`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 10 min 39 s on this machine's 8 cores (exit 0, 424 tests passed): both configurations end SIGNOFF PASS. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives outside CI (about 14 minutes at `JOBS=4`) and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
 
 The monitor has no logic: its trim pins are static and its only gates are the buffer's transistors, so there is no logic bench, Icarus test, OpenROAD flow or logic fault.
 
