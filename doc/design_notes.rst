@@ -289,7 +289,8 @@ Stage A's compensation was sized again on this netlist at the five corners and a
 - **The falling limiter starved the cold, fast reassert.** With the 40 fF on ``va`` and 0.2 or 0.25 pF rising, ss and sf at 0 C on 1 V/ms no longer reasserted, with ``va`` still at 0.62 and 0.77 V as the falling rail passed 0.5 V (by hand). The falling mirror's limiter of 30 of MP1's fingers caps its current at 2·I_A, a few tens of picoamps there, against about S times 250 fF of well charge. A 15-finger limiter made sf at 0 C on 0.1 V/ms reassert 207 mV late instead of 36 mV. Without the limiter the copy sinks the MIM's share of S·C directly. It is off at DC, since its gate is at vss and ``f`` sits at vss, and off on a rising rail, where ``f`` sits above vss. Every point of the grid then reasserted, ss at 0 C on 1 V/ms at 0.429 V and sf at 0.638 V, and the CI corners did not move (by hand). The limiter and its 30 fingers of well on ``va`` are gone.
 - **The falling MIM then overshot at sf.** With the limiter's well off ``va`` the 0.65 pF falling MIM led by 7.6 mV at sf, which left 20.6 mV of hysteresis without the 40 fF. 0.4 pF lagged by 6.9 mV but lost the reassert at ss and sf at 0 C on 1 V/ms with the 40 fF, and 0.5 pF lost it at sf (by hand). The falling MIM is 0.55 pF (16.5 x 16.5 um). The gate drag, whose share of the MIM's current is set by its own W/L against the two 1/1 um diodes, went from 0.42/4 to 0.42/3.5 um, so it carries about the current that it drew from 0.65 pF. With both at sf, 27 C on 0.1 V/ms the hysteresis is 26.1 mV without the 40 fF and 33.6 mV with it, and every cold, fast point reasserts both ways (by hand).
 - **The falling-rail pull-down did nothing.** Without it no probed point moved by more than 5 mV of ``va`` (by hand at ss, 0 C on 1 V/ms). Its nodes were not probed. The third revision had already seen its sense PMOS fail to fire at sf, and a held copy of the rail one junction drop above a falling rail may not reach a standard PMOS's threshold at slow devices and 0 C (estimate). It is gone with its 10 x 10 um MIM.
-- **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM), so the falling mirror and the gate drag stay.
+- **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM).
+- **Without the gate drag** (final sizes, no added load) tt, ss and fs at 0 C on 1 V/ms lost the reassert, the falling lag at fs rose to 13.3 mV and the hysteresis at sf fell to 17.1 mV (by hand). The falling mirror and the gate drag stay.
 
 - **The trigger sigma rose from 7.9 to 12.5 mV** (30 samples at tt, ramp, extracted, against 15 mV), and to 12.7 mV on a 0.001 V/ms ramp, so it is a DC figure. The third revision's netlist less the taps' junction gives 7.9 mV on that slow ramp. By-hand runs of the slow ramp with the same 12 seeds gave 6.9 mV on the third revision's netlist and 14.4 mV on this one, and 14.3 mV with the falling copy's drain taken off ``va``, so that copy is not the cause. The extracted devices differ only in the parts taken out, which carry no current at DC, and the draws fall on renumbered devices, so the two sets of samples are not the same draws. The cause is not traced. A sum from the device areas gives about 13 mV (MP1's 2.3 mV counting once for each of about five stack devices at code 100, the units' own and stage B's, estimate), which suggests that the earlier figure was the low one.
 
