@@ -139,7 +139,7 @@ Failures met while building the model (model bench by hand, with the header and 
 - **The fit stopped at sf with "va never reaches V_B on the model's ramp".** The capacitance search tried 20 pF first, and at sf and 0 C on 0.1 V/ms that is 2 nA of S·C against an I_A of 11 pA, so ``va`` never reached V_B before the ramp's end and the integration raised. The search now grows from 0.1 pF and counts a crossing past the end as a lag at the end.
 - **The stack's drop from an exponential fit came out 8 mV high at code 111.** Nine devices in series are not one exponential over a wide window. D is now where the stack's current equals MP1's, and s the logarithmic slope there.
 - **The model's DC balance sat 2 to 4 mV above D at code 000.** Its stack current carries the factor 1 - exp(-x / V_T), which is 0.90 at 70 C for a 67 mV drop. The model's D is taken below the measured balance by s ln of that factor.
-- **ngspice stopped with a time step too small at a 1.76 V rail.** MP6's exponential reached 1e20 times its threshold current. The exponentials now level off at e^10.
+- **ngspice stopped with a time step too small at a 1.76 V rail.** MP6's exponential reached 1e20 times its threshold current. The exponentials leveled off at e^10 after that, and now at about e^6, because at e^10 the trip's edges were so steep that ngspice's step fell below its time resolution on the 0.001 and 0.01 V/ms sweeps.
 - **The model's mirror gate was singular in a sweep.** Where the fitted gate capacitance is zero (ss_cold at 70 C), ngspice stopped at a 1.04 V rail on 0.001 V/ms (make sweeps). The gate keeps 1 fF at least, as the fits' own integration does.
 - **The first stage C current was MP6 against a finisher fully on.** With ``vb`` at the rail the finisher drew 1.2 uA from ``vc``'s source, and the stage B integration ran for minutes. C's current is now MP6's at its switching level (3 nA at tt and 0 C).
 

@@ -205,4 +205,4 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
      - hysteresis
      - The hysteresis falls to 3.9, -0.8, 3.2, -4.4 and 5.9 mV at tt, ss_cold, ff_hot, sf and fs (26.1 to 44.3 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core less the taps' junction, fault run of the sign-off).
 
-The exchanged trim switches move the model. The model bench fits each trim pin's drop from stage A alone at codes 001, 010 and 100, and on the patched copy at tt (``signoff sim signoff/rail_monitor.toml model --corner tt``) ``drop_pin0`` moves from 45.1 to 88.7 mV and ``drop_pin1`` from 88.7 to 45.1 mV, while ``drop_fixed`` (65.0 mV) and ``drop_pin2`` (175.1 mV) stay. The model then follows the faulted transistors within 5.2 mV, so model_trigger itself does not catch the fault, and trim_monotonic does. The inverted hysteresis switch adds a port to the core, and the model bench, which opens the core by its six ports, does not run on that copy.
+The exchanged trim switches move the model. The model bench fits stage A's drop at each of the eight codes from stage A alone, so on the patched copy the fitted drops follow the patched stack, and trim_monotonic catches the fault. The model figures on the patched copy were taken with the earlier fit, which split the drop by trim pin: ``drop_pin0`` moved from 45.1 to 88.7 mV and ``drop_pin1`` from 88.7 to 45.1 mV at tt. They were not taken again with the code-by-code fit. The inverted hysteresis switch adds a port to the core, and the model bench, which opens the core by its six ports, does not run on that copy.
