@@ -40,7 +40,7 @@ va_load: netlist
 		cat $(VA_LOAD_DIR)/$$1_$$2.out; echo; \
 	done
 
-# the grid of 45 pairings outside CI, recorded in doc/crossings.rst with its misses
+# the grid of 45 pairings and the fast power-downs at low passives outside CI, recorded in doc/crossings.rst with its misses
 JOBS ?= 6
 crossings: netlist
 	$(PYTHON) scripts/crossings.py -j $(JOBS) --core $(NETLIST)

@@ -16,9 +16,41 @@ SPICE_OPTIONS = "gmin=1e-15"
 SPICE_INIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 
 
-def header(process, temp, seed=None):
+PASSIVES = ("nominal", "low", "high")
+
+
+def kit_section(section, passives):
+    """The kit's library section with its resistor and capacitor corner set to passives, includes made absolute.
+
+    The kit's process sections all carry nominal passives; low and high swap the same files as the kit's own
+    res_low__cap_low and res_high__cap_high sets.
+    """
+    text = KIT_LIBRARY.read_text()
+    match = re.search(rf"^\.lib {section}\n(.*?)^\.endl {section}$", text, re.M | re.S)
+    if not match:
+        sys.exit(f"no section {section} in {KIT_LIBRARY}")
+    lines = []
+    for line in match[1].split("\n"):
+        include = re.match(r"\.include\s+(\S+)", line)
+        if include:
+            name = include[1]
+            if passives != "nominal":
+                name = name.replace("_nom.spice", f"_{passives}.spice")
+                name = name.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+            path = KIT_LIBRARY.parent / name
+            if not path.is_file():
+                sys.exit(f"no kit file {path} for {section} with {passives} passives")
+            line = f".include {path}"
+        lines.append(line)
+    if passives != "nominal" and not any(f"cap_{passives}" in line for line in lines):
+        sys.exit(f"section {section} of {KIT_LIBRARY} names no capacitor corner to set to {passives}")
+    return lines
+
+
+def header(process, temp, seed=None, passives="nominal"):
     section = process + ("_mm" if seed else "")
-    lines = [f".lib {KIT_LIBRARY} {section}", f".option seed={seed or 1} {SPICE_OPTIONS}", f".temp {temp}"]
+    first = [f".lib {KIT_LIBRARY} {section}"] if passives == "nominal" else kit_section(section, passives)
+    lines = [*first, f".option seed={seed or 1} {SPICE_OPTIONS}", f".temp {temp}"]
     return "\n".join(lines) + "\n"
 
 
@@ -30,7 +62,7 @@ def absolute_include(folder, line):
     return f'{match[1]}"{(folder / match[2]).resolve()}"'
 
 
-def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800):
+def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800, passives="nominal"):
     """Runs the deck with the kit's models; returns ngspice's output, or exits when ngspice fails."""
     deck, folder = Path(deck).resolve(), Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -42,7 +74,7 @@ def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800)
     while body and body[-1].strip().lower() in ("", ".end"):
         body.pop()
     given = [f".param {name}={value}" for name, value in params]
-    text = "\n".join([title, header(process, temp, seed), *cells, *map(partial(absolute_include, deck.parent), body), *given, ".end"])
+    text = "\n".join([title, header(process, temp, seed, passives), *cells, *map(partial(absolute_include, deck.parent), body), *given, ".end"])
     run_deck = folder / deck.name
     run_deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", run_deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout,
@@ -50,7 +82,7 @@ def run(deck, folder, process="tt", temp=27, seed=None, params=(), timeout=1800)
     (folder / "run.log").write_text(done.stdout + done.stderr)
     failed = done.returncode != 0 or any(line.startswith("Error") for line in done.stdout.split("\n"))
     if failed:
-        sys.exit(f"ngspice failed on {deck.name} at {process} {temp} C; see {folder / 'run.log'}")
+        sys.exit(f"ngspice failed on {deck.name} at {process} {temp} C, {passives} passives; see {folder / 'run.log'}")
     return done.stdout
 
 
@@ -61,10 +93,12 @@ def main():
     parser.add_argument("--process", default="tt", choices=["tt", "ss", "ff", "sf", "fs"])
     parser.add_argument("--temp", type=float, default=27)
     parser.add_argument("--seed", type=int, help="mismatch sample (statistical models)")
+    parser.add_argument("--passives", default="nominal", choices=PASSIVES, help="resistor and capacitor corner")
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
     arguments = parser.parse_args()
     params = [item.split("=", 1) for item in arguments.param]
-    print(run(arguments.deck, arguments.dir, arguments.process, arguments.temp, arguments.seed, params), end="")
+    print(run(arguments.deck, arguments.dir, arguments.process, arguments.temp, arguments.seed, params,
+              passives=arguments.passives), end="")
 
 
 if __name__ == "__main__":

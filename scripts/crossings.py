@@ -10,6 +10,8 @@ from itertools import product
 from pathlib import Path
 from typing import NamedTuple
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import block_sim  # noqa: E402
 import ramp_runs  # noqa: E402
@@ -17,6 +19,7 @@ import waveforms  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LAG_DECK = ROOT / "benches" / "lag.sp"
+POWER_DOWN_DECK = ROOT / "benches" / "power_down.sp"
 BLOCK_DECKS = sorted((ROOT / "benches" / "blocks").glob("*.sp"))
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -68,7 +71,30 @@ class Pairing(NamedTuple):
 
 
 GRID = [Pairing(*values) for values in product(PROCESSES, TEMPERATURES, SLOPES)]
-BY_NAME = {pairing.name: pairing for pairing in GRID}
+
+
+# The grid runs with nominal passives. A fast power-down at slow PMOS and 0 C also depends on the falling
+# MIM's current, which follows the kit's capacitor corner while the wells' charge does not, so it is run
+# again with low passives, straight after the rise and after a long hold at the top.
+class PowerDown(NamedTuple):
+    process: str
+    temp: int
+    slope: float
+    passives: str
+    hold_ms: float
+
+    @property
+    def name(self):
+        return f"{self.process}_{self.temp}c_{self.slope:g}_{self.passives}_hold{self.hold_ms:g}".replace(".", "p")
+
+    @property
+    def title(self):
+        hold = "straight after the rise" if self.hold_ms == 0 else f"after {self.hold_ms:g} ms at the top"
+        return f"{self.process}, {self.temp} C, {self.slope:g} V/ms, {self.passives} passives, {hold}"
+
+
+POWER_DOWNS = [PowerDown(process, 0, 1.0, "low", hold) for process in ("ss", "sf") for hold in (0, 10)]
+BY_NAME = {case.name: case for case in GRID + POWER_DOWNS}
 
 
 def probes(core):
@@ -112,14 +138,45 @@ def run_monitor(pairing, folder, core):
     result = {key: figures[key] for key in ("trigger_v", "reassert_v", "hysteresis_v", "function", "failures") if key in figures}
     if "trigger_v" in slow and "reassert_v" in slow and "reassert_v" in figures:
         result |= waveforms.lag_figures(figures, slow)
-    top = int(ramp.argmax())
-    below = (rail[top:] <= FALLING_PROBE_V).nonzero()[0]
-    if len(below):
-        result["va_falling_v"] = float(va[top + below[0]])
+    falling = falling_level(rail, ramp, va, FALLING_PROBE_V)
+    if falling is not None:
+        result["va_falling_v"] = falling
     if "trigger_v" in figures:
         at_trigger = int((rail >= figures["trigger_v"]).nonzero()[0][0])
         result["mirror_vsg_v"] = float(rail[at_trigger] - gate[at_trigger])
     return result
+
+
+def power_down_deck(folder, core):
+    """The power-down deck, with the core extracted where one is given."""
+    text = POWER_DOWN_DECK.read_text()
+    include = ".include ../cells/rail_monitor.spice"
+    if include not in text:
+        raise waveforms.MeasurementError(f"{POWER_DOWN_DECK} no longer includes the monitor as expected")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / POWER_DOWN_DECK.name
+    path.write_text(text.replace(include, "\n".join(ramp_runs.monitor_lines(core))))
+    return path
+
+
+def run_power_down(case, folder, core):
+    params = [("slope", case.slope), ("hold_time", case.hold_ms * 1e-3)]
+    block_sim.run(power_down_deck(folder, core), folder, case.process, case.temp, params=params, passives=case.passives)
+    ramp, rail, out, va = waveforms.read_wrdata(folder / "power_down.dat",
+                                                ["v(ramp)", "v(rail)", "v(rst_n)", "v(xdut.xcore.va)"])
+    figures = waveforms.release_figures(rail, out, ramp)
+    result = {key: figures[key] for key in ("trigger_v", "reassert_v", "function", "failures") if key in figures}
+    falling = falling_level(rail, ramp, va, FALLING_PROBE_V)
+    if falling is not None:
+        result["va_falling_v"] = falling
+    return result
+
+
+def falling_level(rail, ramp, signal, level):
+    """The signal as the rail last comes down through level after the ramp's top, or None if it never does."""
+    top = len(ramp) - 1 - int(np.argmax(ramp[::-1]))
+    below = (rail[top:] <= level).nonzero()[0]
+    return float(signal[top + below[0]]) if len(below) else None
 
 
 def trim_result(triggers):
@@ -156,6 +213,8 @@ def job(task):
             return task, run_monitor(key, folder, core)
         if kind == "trim":
             return task, run_trim(*key, folder, core)
+        if kind == "power_down":
+            return task, run_power_down(key, folder, core)
         return task, run_block(*key, folder)
     except SystemExit as error:
         return task, {"error": str(error.code)}
@@ -219,9 +278,18 @@ def misses(pairing, monitor, reference, trim):
     return [reason for judged, reason in checks(pairing, monitor, reference, trim) if judged]
 
 
-def run_errors(results, references):
+def power_down_misses(result):
+    """A power-down's misses: it must release once and reassert once, rail to rail."""
+    if "error" in result:
+        return [f"the power-down did not run: {result['error']}"]
+    if result.get("function") != 1:
+        return ["function is 0: " + "; ".join(result.get("failures", []))]
+    return []
+
+
+def run_errors(results, references, power_downs=()):
     """Every run that failed, as (where, message), the reference runs outside the selection included."""
-    errors = []
+    errors = [(f"{case.title}, power-down bench", result["error"]) for case, result in power_downs if "error" in result]
     shown = {pairing for pairing, *_ in results}
     for pairing, monitor, _, trim, blocks in results:
         if "error" in monitor:
@@ -262,7 +330,43 @@ def early_text(monitor, reference):
         return ""
 
 
-def report(results, references, core):
+def power_down_lines(power_downs):
+    """The power-down section of the report, and its misses as (case, reason)."""
+    if not power_downs:
+        return [], []
+    lines = [
+        "Fast power-down with low passives",
+        "---------------------------------",
+        "",
+        "The power-down deck ramps the rail from 0 to 1.8 V and straight back to 0 at the slope given, after the",
+        "hold given at the top, with code 100, at the kit's resistor and capacitor corner given. Function is judged.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Case",
+        "     - Trigger (V)",
+        "     - Reassert (V)",
+        f"     - ``va`` at a {FALLING_PROBE_V} V falling rail (V)",
+        "     - Function",
+        "     - Result",
+    ]
+    found = []
+    for case, result in power_downs:
+        missed = power_down_misses(result)
+        found += [(case, reason) for reason in missed]
+        lines += [
+            f"   * - {case.title}",
+            f"     - {volts(result.get('trigger_v'))}",
+            f"     - {volts(result.get('reassert_v'))}",
+            f"     - {volts(result.get('va_falling_v'))}",
+            f"     - {result.get('function', '')}",
+            f"     - {'error' if 'error' in result else 'misses' if missed else 'passes'}",
+        ]
+    return lines + [""], found
+
+
+def report(results, references, core, power_downs=()):
     netlist = ("the detector core extracted from its layout, less the substrate taps' junction (``make netlist``),"
                " with the output buffer's schematic" if core else "the schematic with estimated loads")
     recorded = [pairing for pairing in GRID if not pairing.judged]
@@ -357,9 +461,10 @@ def report(results, references, core):
                 details.append(f"- Block bench {deck} ({BLOCK_SLOPE:g} V/ms): {shown}.")
         details.append("")
 
-    ending = ["Judged misses", "-------------", ""]
-    ending += [f"- {pairing.title}: {reason}." for pairing, reason in judged_misses] or ["No judged miss."]
-    errors = run_errors(results, references)
+    extra, power_down_found = power_down_lines(power_downs)
+    ending = extra + ["Judged misses", "-------------", ""]
+    ending += [f"- {case.title}: {reason}." for case, reason in judged_misses + power_down_found] or ["No judged miss."]
+    errors = run_errors(results, references, power_downs)
     if errors:
         ending += ["", "Runs that failed", "----------------", ""]
         ending += [f"- {where}: {message}" for where, message in errors]
@@ -369,21 +474,24 @@ def report(results, references, core):
 # MAIN
 
 def selected(names):
+    """The grid's pairings and the power-downs named, or all of both."""
     if not names:
-        return list(GRID)
+        return list(GRID), list(POWER_DOWNS)
     unknown = [name for name in names if name not in BY_NAME]
     if unknown:
-        sys.exit(f"crossings: no pairing named {' '.join(unknown)} (names are like tt_0c_1, ss_27c_0p1, ff_70c_0p01)")
-    return [pairing for pairing in GRID if pairing.name in names]
+        sys.exit(f"crossings: no pairing named {' '.join(unknown)} (names are like tt_0c_1, ss_27c_0p1, ff_70c_0p01 "
+                 f"and {POWER_DOWNS[0].name})")
+    return [pairing for pairing in GRID if pairing.name in names], [case for case in POWER_DOWNS if case.name in names]
 
 
-def tasks(pairings, base, core):
-    """Trim sweeps first, since they are the longest runs, then the lag benches and the block benches."""
+def tasks(pairings, base, core, power_downs=()):
+    """Trim sweeps first, since they are the longest runs, then the lag benches, the power-downs and the block benches."""
     monitors = list(dict.fromkeys([*pairings, *(pairing.reference for pairing in pairings)]))
     trims = list(dict.fromkeys((pairing.process, pairing.slope) for pairing in pairings))
     blocks = [(pairing.process, pairing.temp) for pairing in pairings if pairing.slope == BLOCK_SLOPE]
     found = [("trim", key, base / "trim" / f"{key[0]}_{key[1]:g}".replace(".", "p"), core) for key in trims]
     found += [("monitor", pairing, base / "monitor" / pairing.name, core) for pairing in monitors]
+    found += [("power_down", case, base / "power_down" / case.name, core) for case in power_downs]
     for process, temp in blocks:
         found += [("block", (deck, process, temp), base / "blocks" / f"{process}_{temp}c" / deck.stem, None) for deck in BLOCK_DECKS]
     return found
@@ -410,26 +518,29 @@ def main(argv=None):
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--core", type=Path, help="extracted netlist of detector_core for the monitor's runs")
     parser.add_argument("--only", nargs="+", metavar="PAIRING",
-                        help="some pairings while working, such as tt_0c_1 or ss_27c_0p1; the 0.01 V/ms ramp at the "
-                             "same process and temperature is run as well for early")
+                        help="some pairings while working, such as tt_0c_1, ss_27c_0p1 or ss_0c_1_low_hold0; the "
+                             "0.01 V/ms ramp at the same process and temperature is run as well for early")
     arguments = parser.parse_args(argv)
-    pairings = selected(arguments.only)
+    pairings, power_downs = selected(arguments.only)
     if arguments.core and not arguments.core.is_file():
         sys.exit(f"crossings: no extracted core at {arguments.core}")
 
-    work = tasks(pairings, arguments.dir.resolve(), arguments.core)
+    work = tasks(pairings, arguments.dir.resolve(), arguments.core, power_downs)
     if arguments.jobs > 1:
         with ProcessPoolExecutor(arguments.jobs) as pool:
             done = list(pool.map(job, work))
     else:
         done = list(map(job, work))
     results, references = gather(pairings, done)
+    downs = [(key, figures) for (kind, key, *_), figures in done if kind == "power_down"]
     arguments.out.parent.mkdir(parents=True, exist_ok=True)
-    arguments.out.write_text(report(results, references, arguments.core))
+    arguments.out.write_text(report(results, references, arguments.core, downs))
 
     missed = [pairing.name for pairing, monitor, reference, trim, _ in results if misses(pairing, monitor, reference, trim)]
-    errors = run_errors(results, references)
-    print(f"crossings: {len(results)} pairings, {len(results) - len(missed)} pass, {len(missed)} miss, "
+    missed += [case.name for case, result in downs if power_down_misses(result)]
+    errors = run_errors(results, references, downs)
+    total = len(results) + len(downs)
+    print(f"crossings: {total} pairings, {total - len(missed)} pass, {len(missed)} miss, "
           f"{len(errors)} runs failed, written to {arguments.out}")
     return 1 if errors else 0
 

@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 import crossings
@@ -234,3 +235,77 @@ def test_report_shows_all_45():
     assert "Recorded, not judged: hysteresis 100.0 mV" in page
     assert page.rstrip().endswith("No judged miss.")
     assert "Runs that failed" not in page
+
+
+# FAST POWER-DOWN
+
+DOWN = crossings.PowerDown("ss", 0, 1.0, "low", 10)
+RELEASED = {"trigger_v": 1.04, "reassert_v": 0.53, "function": 1, "failures": [], "va_falling_v": 0.36}
+STUCK = {"trigger_v": 1.04, "function": 0, "failures": ["rst_n crosses half the rail 1 times up and 0 times down"],
+         "va_falling_v": 0.41}
+
+
+def test_power_downs_are_the_cold_fast_slow_pmos_cases_at_low_passives():
+    assert {(case.process, case.temp, case.slope, case.passives) for case in crossings.POWER_DOWNS} == {
+        ("ss", 0, 1.0, "low"), ("sf", 0, 1.0, "low")}
+    assert sorted(case.hold_ms for case in crossings.POWER_DOWNS) == [0, 0, 10, 10]
+    assert crossings.BY_NAME["sf_0c_1_low_hold10"] == crossings.PowerDown("sf", 0, 1.0, "low", 10)
+    assert DOWN.title == "ss, 0 C, 1 V/ms, low passives, after 10 ms at the top"
+    assert crossings.PowerDown("sf", 0, 1.0, "low", 0).title.endswith("straight after the rise")
+
+
+def test_power_down_judges_function():
+    assert crossings.power_down_misses(RELEASED) == []
+    found = crossings.power_down_misses(STUCK)
+    assert len(found) == 1 and "function is 0" in found[0] and "0 times down" in found[0]
+    assert "did not run" in crossings.power_down_misses({"error": "ngspice failed"})[0]
+
+
+def test_falling_level_reads_the_falling_rail():
+    time = np.linspace(0, 4, 4001)
+    ramp = np.interp(time, [0, 1, 3, 4], [0, 1.8, 1.8, 0])
+    signal = ramp - 0.1 + 0.05 * (time > 2)
+    # up through 0.5 V at t = 0.28 with signal 0.4, down through it at t = 3.72 with signal 0.45
+    assert crossings.falling_level(ramp, ramp, signal, 0.5) == pytest.approx(0.45, abs=2e-3)
+    assert crossings.falling_level(ramp, ramp, signal, 1.0) == pytest.approx(0.95, abs=2e-3)
+    assert crossings.falling_level(ramp, ramp, signal, -0.1) is None
+
+
+def test_power_down_names_are_selected():
+    pairings, downs = crossings.selected(["sf_0c_1_low_hold0", "tt_0c_1"])
+    assert pairings == [Pairing("tt", 0, 1.0)] and downs == [crossings.PowerDown("sf", 0, 1.0, "low", 0)]
+    assert crossings.selected(None) == (crossings.GRID, crossings.POWER_DOWNS)
+    work = crossings.tasks([], crossings.ROOT / "build" / "nowhere", None, downs)
+    assert [(task[0], task[1]) for task in work] == [("power_down", downs[0])]
+
+
+def fake_power_downs(monkeypatch, results):
+    def run(case, folder, core):
+        if results[case.name] == "error":
+            raise SystemExit(f"ngspice failed on power_down.sp at {case.process} {case.temp} C, low passives")
+        return dict(results[case.name])
+
+    monkeypatch.setattr(crossings, "run_power_down", run)
+
+
+def test_a_power_down_miss_is_listed(monkeypatch, tmp_path, capsys):
+    fake_power_downs(monkeypatch, {"ss_0c_1_low_hold0": STUCK, "sf_0c_1_low_hold10": RELEASED})
+    out = tmp_path / "crossings.rst"
+    arguments = ["--only", "ss_0c_1_low_hold0", "sf_0c_1_low_hold10", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]
+    assert crossings.main(arguments) == 0
+    assert "2 pairings, 1 pass, 1 miss, 0 runs failed" in capsys.readouterr().out
+    page = out.read_text()
+    assert "Fast power-down with low passives" in page
+    assert "   * - ss, 0 C, 1 V/ms, low passives, straight after the rise\n     - 1.040\n     - \n     - 0.410\n     - 0\n" in page
+    assert "     - 0.530\n     - 0.360\n     - 1\n     - passes\n" in page
+    assert "- ss, 0 C, 1 V/ms, low passives, straight after the rise: function is 0: rst_n crosses" in page
+    assert "sf, 0 C, 1 V/ms, low passives, after 10 ms at the top:" not in page.split("Judged misses")[1]
+
+
+def test_a_power_down_error_exits_non_zero(monkeypatch, tmp_path):
+    fake_power_downs(monkeypatch, {"sf_0c_1_low_hold0": "error"})
+    out = tmp_path / "crossings.rst"
+    assert crossings.main(["--only", "sf_0c_1_low_hold0", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]) == 1
+    page = out.read_text()
+    assert "Runs that failed" in page and "power-down bench: ngspice failed on power_down.sp" in page
+    assert "the power-down did not run" in page.split("Judged misses")[1]
