@@ -46,8 +46,15 @@ xinl va m m m sky130_fd_pr__pfet_01v8_lvt w=2.9 l=0.5 mult=6 m=6 as=0.4205 ad=0.
 * The falling copy has no limiter. At slow PMOS and 0 C on 1 V/ms the stack's well charge is about
 * S times 250 fF against a few tens of pA of I_A, and a limiter of MP1's fingers held va above V_B
 * until the rail had gone. xfm is off at DC and on a rising rail, where f sits at or above vss.
-xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5 ; 0.55 pF, 0.5 pF lost the reassert at sf, 0 C on 1 V/ms
-xfd f f vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; takes the rising rail's current
-xfs vss vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; f sits about 0.3 V below vss on a falling rail
+* On a falling rail f must first travel from its rising-rail level to 0.2 to 0.3 V below vss before
+* any copy conducts, and at slow devices and 0 C the charge left in va over that travel lost the
+* reassert at the kit's low passives. The lvt diode holds f at about 0.26 V on a 1 V/ms rise and
+* lets it settle near vss within a hold, where a standard one held 0.4 and 0.16 V.
+* 0.70 pF reasserts at ss and sf, 0 C on 1 V/ms 10% under the low passives, and at the low passives
+* with the brown-out chain's 40 fF on va. 0.62 pF lost the second, and each 10% more takes about 3 mV
+* off the hysteresis at sf.
+xcf f vrail sky130_fd_pr__cap_mim_m3_1 w=18.5 l=18.5
+xfd f f vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 ; its leak at V_GS = 0 keeps a share of S·C from the copies, a quarter at sf, 27 C on 0.1 V/ms and 1% at ss, 0 C on 1 V/ms
+xfs vss vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58 ; f sits 0.2 to 0.3 V below vss on a falling rail
 xfm va vss f vss sky130_fd_pr__nfet_01v8 w=1 l=1 as=0.29 ad=0.29 ps=2.58 pd=2.58
 .ends stack_detector

@@ -18,7 +18,7 @@ The hysteresis switch is an lvt 1/0.5 um device, so MH joins while ``vc`` is sti
 
 Stage C is unchanged. Its switching level is the rail less 0.33 to 0.38 V, and it follows B within 1 mV on both edges at tt, ss_cold and ff_hot (block, n_detector).
 
-Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.2 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.55 pF MIM from the rail pulls its plate ``f`` about 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes its share straight out of ``va``, and a 0.42/3.5 um copy takes a share out of the mirror's gate in stage B. The NMOS sit at one V_GS, so the MIM's current splits by W/L and the copy on ``va`` carries about half of it. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision), and the third revision's falling copy ran through a limiter of 30 fingers beside a falling-rail pull-down, both gone in the fourth revision.
+Two current mirrors driven by MIM capacitors compensate stage A's lag. The stack's n-wells hang from its nodes to the substrate, so on a rising rail their charging current runs through the devices above them and raises the drop, and on a falling rail it runs down into ``va``. On a rising rail a 0.2 pF MIM to vss draws S·C from the rail through a standard PMOS diode, and a copy of that diode puts the same current into ``va`` through a limiter of 6 of MP1's fingers at V_GS = 0, so ``va`` can never ride up with a fast rail before the stack conducts. On a falling rail a 0.70 pF MIM from the rail pulls its plate ``f`` 0.2 to 0.3 V below vss through a standard NMOS with its gate at vss, a copy of that NMOS takes its share straight out of ``va``, and a 0.42/3.5 um copy takes a share out of the mirror's gate in stage B. The copy on ``va`` carries 0.39 to 0.45 of the MIM's current and the gate drag 0.20 to 0.24, not the W/L share of about a twentieth, because a standard NMOS at L = 3.5 um leaks about four times more a square than at 1 um (device currents by hand at ss and sf, 0 C on 1 V/ms, and fs, 27 C on 0.1 V/ms, on the 0.62 pF draft of the fifth revision). On a rising rail the MIM's current leaves ``f`` through an lvt 4/0.5 um diode, so ``f`` sits at about 0.26 V after a 1 V/ms rise and settles near vss during a hold, and the copies start early in a fall. On a falling rail that diode, at V_GS = 0, leaks part of the MIM's current past the copies, about a quarter at sf, 27 C on 0.1 V/ms and about 1% at ss, 0 C on 1 V/ms. Every copy is off at DC. The first circuit used a direct 2.0 pF MIM from ``va`` to the rail (third revision), and the third revision's falling copy ran through a limiter of 30 fingers beside a falling-rail pull-down, both gone in the fourth revision.
 
 The buffer is ratioed for a 0.25 V rail. The second inverter's lvt PMOS is 0.42/4 um against an lvt NMOS of 2/0.5 um, and the first inverter's lvt PMOS is 0.42/2 um. ``rst_n`` stays at 5 mV or less at a 0.25 V rail in every skew at 0, 27 and 70 C, and rises to 90% of a 0.7 V rail within 1.05 us (block, output_buffer).
 
@@ -102,7 +102,7 @@ The model bench (``scripts/model_bench.py``, bench ``model``) fits it at each co
 
 Each parameter is written as a value at 0 C plus a slope in temperature. Stage A's drop and slope, the wells' charge left after the compensation, B's threshold shift at the trip and the mirror's ramp current are fitted for each of the eight codes (parameters ``_000`` to ``_111``), because at ff_hot, fs and sf none of them is the sum of a part for each trim pin. C's switching level and B's threshold follow the rail as a parabola through three rails, B's threshold falls while ``vb`` stands above C's level, and ``va`` carries its own measured capacitance with its couplings to ``vb`` and ``vc``. The bench ramps the model and the transistors (the extracted core less the taps' junction) at codes 000 to 111, at 0 C and 70 C, on the corner's ramp and prints the error of each and the worst (``model.error_v``). It never uses the whole monitor's trigger in a fit.
 
-The compensation's figures come from the extracted core. The rising limiter gives k_r = 6/15 = 0.4, and the falling copy, drawn straight on ``va``, is taken as unlimited. The rising copy carries all of its diode's current, and the falling copy shares the MIM's current with the clamp at vss and the gate drag, so it carries 1/(2 + 0.12) = 0.47 of it. A part that is not drawn gives a zero term.
+The compensation's figures come from the extracted core. The rising limiter gives k_r = 6/15 = 0.4, and the falling copy, drawn straight on ``va``, is taken as unlimited. The rising copy carries all of its diode's current, and the falling copy shares the MIM's current with the clamp at vss and the gate drag, so it carries 1/(2 + 0.12) = 0.47 of it by W/L. By hand it carries 0.39 to 0.45, and the lvt diode on ``f`` leaks a share past it at 27 C (Sizing). The model's falling term sets only its reassert, and model_trigger compares rising triggers, so the difference is not judged. A part that is not drawn gives a zero term.
 
 The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.toml model`` at the five corners, extracted core less the taps' junction):
 
@@ -239,7 +239,7 @@ The review's probe on the third revision's netlist with the taps' share removed 
 
 The same lumping still puts 24 to 28 um2 of each of five stack nodes' diffusion on a dummy in the well of the node above it (``g1``, ``g2a``, ``g2``, ``g4a`` and ``g4c``). Each is about 30 fF of junction across one unit's drop (about 50 mV), and the two nodes move together with the rail, so on a ramp it carries only C times the drop's change, well under 1 pA at 1 V/ms (estimate). It is left in place.
 
-``va``'s load just below the trip on the signed-off netlist, code 100 at a 0.8 V rail (``make va_load``, extracted, after the re-sizing below), in fF:
+``va``'s load just below the trip on the signed-off netlist, code 100 at a 0.8 V rail (``make va_load``, extracted, fifth revision), in fF:
 
 .. list-table::
    :header-rows: 1
@@ -249,12 +249,12 @@ The same lumping still puts 24 to 28 um2 of each of five stack nodes' diffusion 
      - ss, 0 C
      - sf, 27 C
    * - Magic's C to vss (MP1's wells and the bus)
-     - 50.8
-     - 50.8
-     - 50.8
+     - 50.9
+     - 50.9
+     - 50.9
    * - dummies in ``va``'s well (the rest of vss's p+ diffusion, lumped on one of them)
      - 26.5
-     - 28.3
+     - 28.2
      - 28.5
    * - MP1's drains
      - 14.0
@@ -262,24 +262,24 @@ The same lumping still puts 24 to 28 um2 of each of five stack nodes' diffusion 
      - 15.1
    * - MN2's gate, to vss and to ``x`` and ``vb``
      - 7.6 and 10.6
-     - 8.4 and 7.8
+     - 8.3 and 8.0
      - 7.3 and 12.0
    * - MH's gate, to vss and to ``h`` and ``x``
      - 6.7 and 12.8
-     - 8.0 and 8.9
+     - 7.9 and 9.1
      - 6.1 and 15.0
    * - rising limiter, to its plate ``m``
      - 8.3
      - 7.6
      - 8.0
    * - wiring to the rail
-     - 6.8
-     - 6.8
-     - 6.8
+     - 6.9
+     - 6.9
+     - 6.9
    * - all, of which to vss
-     - 160.1, 107.8
-     - 156.8, 111.9
-     - 165.0, 109.4
+     - 160.7, 108.0
+     - 157.4, 111.8
+     - 165.6, 109.5
 
 Before the re-sizing ``va`` carried 236 fF at tt, 118 fF of it to vss, and 41 fF more to the falling limiter's plate. With the taps' junction it had carried about 200 fF more to vss.
 
