@@ -28,8 +28,8 @@ cwire rst_n 0 20f
 .control
 set wr_singlescale
 set wr_vecnames
-save v(ramp) v(rail) v(rst_n) v(xdut.xcore.va) v(xdut.xcore.vb)
+save v(ramp) v(rail) v(rst_n) v(xdut.xcore.va)
 run
-wrdata power_down.dat v(ramp) v(rail) v(rst_n) v(xdut.xcore.va) v(xdut.xcore.vb)
+wrdata power_down.dat v(ramp) v(rail) v(rst_n) v(xdut.xcore.va)
 .endc
 .end

@@ -113,6 +113,17 @@ def printed_figures(text):
     return figures
 
 
+def monitor_deck(text, source, folder, core):
+    """Writes a deck of benches/ to folder, with the core extracted where one is given."""
+    include = ".include ../cells/rail_monitor.spice"
+    if include not in text:
+        raise waveforms.MeasurementError(f"{source} no longer includes the monitor as expected")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / source.name
+    path.write_text(text.replace(include, "\n".join(ramp_runs.monitor_lines(core))))
+    return path
+
+
 def probed_deck(folder, core):
     """The lag deck with the inner nets added to its ramp file, and the core extracted where one is given."""
     columns = " ".join(probes(core).values())
@@ -120,13 +131,7 @@ def probed_deck(folder, core):
     text = text.replace("wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n)", f"wrdata lag_ramp.dat v(ramp) v(rail) v(rst_n) {columns}")
     if text.count(columns) != 3:
         raise waveforms.MeasurementError(f"{LAG_DECK} no longer writes lag_ramp.dat as expected")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "lag.sp"
-    include = ".include ../cells/rail_monitor.spice"
-    if include not in text:
-        raise waveforms.MeasurementError(f"{LAG_DECK} no longer includes the monitor as expected")
-    path.write_text(text.replace(include, "\n".join(ramp_runs.monitor_lines(core))))
-    return path
+    return monitor_deck(text, LAG_DECK, folder, core)
 
 
 def run_monitor(pairing, folder, core):
@@ -147,21 +152,10 @@ def run_monitor(pairing, folder, core):
     return result
 
 
-def power_down_deck(folder, core):
-    """The power-down deck, with the core extracted where one is given."""
-    text = POWER_DOWN_DECK.read_text()
-    include = ".include ../cells/rail_monitor.spice"
-    if include not in text:
-        raise waveforms.MeasurementError(f"{POWER_DOWN_DECK} no longer includes the monitor as expected")
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / POWER_DOWN_DECK.name
-    path.write_text(text.replace(include, "\n".join(ramp_runs.monitor_lines(core))))
-    return path
-
-
 def run_power_down(case, folder, core):
     params = [("slope", case.slope), ("hold_time", case.hold_ms * 1e-3)]
-    block_sim.run(power_down_deck(folder, core), folder, case.process, case.temp, params=params, passives=case.passives)
+    deck = monitor_deck(POWER_DOWN_DECK.read_text(), POWER_DOWN_DECK, folder, core)
+    block_sim.run(deck, folder, case.process, case.temp, params=params, passives=case.passives)
     ramp, rail, out, va = waveforms.read_wrdata(folder / "power_down.dat",
                                                 ["v(ramp)", "v(rail)", "v(rst_n)", "v(xdut.xcore.va)"])
     figures = waveforms.release_figures(rail, out, ramp)

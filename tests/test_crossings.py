@@ -309,3 +309,13 @@ def test_a_power_down_error_exits_non_zero(monkeypatch, tmp_path):
     page = out.read_text()
     assert "Runs that failed" in page and "power-down bench: ngspice failed on power_down.sp" in page
     assert "the power-down did not run" in page.split("Judged misses")[1]
+
+
+def test_monitor_deck_puts_the_core_in(tmp_path):
+    core = tmp_path / "core.spice"
+    path = crossings.monitor_deck(crossings.POWER_DOWN_DECK.read_text(), crossings.POWER_DOWN_DECK, tmp_path / "run", core)
+    text = path.read_text()
+    assert path.name == "power_down.sp" and f'.include "{core.resolve()}"' in text
+    assert "../cells/rail_monitor.spice" not in text and ".subckt rail_monitor" in text
+    with pytest.raises(crossings.waveforms.MeasurementError, match="no longer includes the monitor"):
+        crossings.monitor_deck("Title\n.end\n", crossings.POWER_DOWN_DECK, tmp_path / "bad", core)
