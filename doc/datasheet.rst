@@ -129,14 +129,14 @@ The steps at tt are in the trim table above. The step size tracks the process, b
 The ramp and the trigger
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. Stage A carries compensation for its own well charge, limited to a share of its leaker current, so it never makes a release early. The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
+A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. Stage A carries compensation for its own well charge. On a rising rail it is limited to a share of its leaker current, so it never makes a release early. On a falling rail it is sized for a fast power-down at slow PMOS and 0 C, so off the corners' own ramps at slow PMOS the reassert can come early, the safe side. The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
 
 .. include:: generated/ramp_lag.rst
 
 Ramps, temperatures and processes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. Every point releases once and reasserts once. At slow PMOS and 0 C the release comes late, about 125 mV after the slow ramp's trigger at sf on 0.1 V/ms and 300 to 480 mV at ss and sf on 1 V/ms, and a fast power-down there reasserts at 0.44 to 0.64 V. No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
+A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. Every point releases once and reasserts once. At slow PMOS and 0 C the release comes late, about 125 mV after the slow ramp's trigger at sf on 0.1 V/ms and 300 to 480 mV at ss and sf on 1 V/ms, and a fast power-down there reasserts at 0.77 V at ss and 0.84 V at sf, ahead of its slow ramp's level. With the kit's low passives it reasserts at 0.65 to 0.80 V, straight after the rise or after 10 ms at 1.8 V (doc/crossings.rst). No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
 
 .. include:: generated/grid.rst
 

@@ -104,7 +104,7 @@ Each parameter is written as a value at 0 C plus a slope in temperature. Stage A
 
 The compensation's figures come from the extracted core. The rising limiter gives k_r = 6/15 = 0.4, and the falling copy, drawn straight on ``va``, is taken as unlimited. The rising copy carries all of its diode's current, and the falling copy shares the MIM's current with the clamp at vss and the gate drag, so it carries 1/(2 + 0.12) = 0.47 of it by W/L. By hand it carries 0.39 to 0.45, and the lvt diode on ``f`` leaks a share past it at 27 C (Sizing). The model's falling term sets only its reassert, and model_trigger compares rising triggers, so the difference is not judged. A part that is not drawn gives a zero term.
 
-The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.toml model`` at the five corners, extracted core less the taps' junction):
+The worst errors after the fifth revision (model bench of the clean-clone sign-off, extracted core less the taps' junction):
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +119,7 @@ The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.t
      - 0.7
      - 101, 0 C
    * - ff_hot
-     - 2.3
+     - 2.5
      - 101, 0 C
    * - sf
      - 1.6
@@ -128,9 +128,9 @@ The worst errors after the fourth revision (``signoff sim signoff/rail_monitor.t
      - 1.2
      - 110, 0 C
 
-Before the code-by-code fit the model was 4.6 mV off at tt, 2.9 at ss_cold, 12.0 at ff_hot, 15.1 at sf and 12.0 at fs (third revision's netlist), because stage B's lag at 0 C (28 to 40 mV at ff_hot and fs) and stage A's limited compensation at sf did not add up by trim pin. On the netlist without the taps' junction, before the code-by-code fit, it was 4.4, 3.0, 12.0, 14.8 and 12.0 mV. Every block deck now holds one copy of the core and each ramp stops just past the level that it records, so the five corners take 3 min 22 s at ``-j 5`` (23 core-minutes).
+Before the code-by-code fit the model was 4.6 mV off at tt, 2.9 at ss_cold, 12.0 at ff_hot, 15.1 at sf and 12.0 at fs (third revision's netlist), because stage B's lag at 0 C (28 to 40 mV at ff_hot and fs) and stage A's limited compensation at sf did not add up by trim pin. On the netlist without the taps' junction, before the code-by-code fit, it was 4.4, 3.0, 12.0, 14.8 and 12.0 mV. Every block deck now holds one copy of the core and each ramp stops just past the level that it records, so the five corners took 3 min 22 s at ``-j 5`` (23 core-minutes) on the fourth revision. In the clean-clone sign-off of the fifth revision, with every bench sharing the cores, each corner took 11 to 12 minutes (57 core-minutes for the five), and the fourth revision's sign-off on the same machine that day took as long.
 
-The code-by-code model gives no trigger at 172 of the 3,000 points of ``make sweeps`` (doc/model_sweeps.rst, model figures). 16 runs stop with ngspice's time step too small (tt at 65 C on 0.01 V/ms, sf at 70 C on 0.001 V/ms), and 156 do not release within the sweep's ramp, mostly on 10 V/ms and at slow PMOS and 0 to 30 C on 1 V/ms, where the transistors' own triggers at code 100 reach 1.04 to 1.22 V (crossings). Neither is traced yet, and the open list carries it.
+The code-by-code model gives no trigger at 176 of the 3,000 points of ``make sweeps`` (doc/model_sweeps.rst, model figures, fitted in the fifth revision's clean-clone sign-off). None of them releases within the sweep's ramp: 159 are on 10 V/ms, and 17 on 1 V/ms at ss_cold, sf and fs, where the transistors' own triggers at code 100 and 0 C reach 0.88 to 1.22 V (crossings). The fourth revision's fit also had 16 runs that stopped with ngspice's time step too small, and this one has none. Neither is traced yet, and the open list carries it.
 
 Failures met while building the model (model bench by hand, with the header and netlist of the sign-off run):
 
@@ -292,16 +292,31 @@ Stage A's compensation was sized again on this netlist at the five corners and a
 - **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM).
 - **Without the gate drag** (final sizes, no added load) tt, ss and fs at 0 C on 1 V/ms lost the reassert, the falling lag at fs rose to 13.3 mV and the hysteresis at sf fell to 17.1 mV (by hand). The falling mirror and the gate drag stay.
 
-- **The trigger sigma rose from 7.9 to 12.5 mV** (30 samples at tt, ramp, extracted, against 15 mV), and to 12.7 mV on a 0.001 V/ms ramp, so it is a DC figure. The third revision's netlist less the taps' junction gives 7.9 mV on that slow ramp. By-hand runs of the slow ramp with the same 12 seeds gave 6.9 mV on the third revision's netlist and 14.4 mV on this one, and 14.3 mV with the falling copy's drain taken off ``va``, so that copy is not the cause. The extracted devices differ only in the parts taken out, which carry no current at DC, and the draws fall on renumbered devices, so the two sets of samples are not the same draws. The cause is not traced. A sum from the device areas gives about 13 mV (MP1's 2.3 mV counting once for each of about five stack devices at code 100, the units' own and stage B's, estimate), which suggests that the earlier figure was the low one.
+- **The trigger sigma rose from 7.9 to 12.5 mV** (30 samples at tt, ramp, extracted, against 15 mV), and to 12.7 mV on a 0.001 V/ms ramp, so it is a DC figure. The third revision's netlist less the taps' junction gives 7.9 mV on that slow ramp. By-hand runs of the slow ramp with the same 12 seeds gave 6.9 mV on the third revision's netlist and 14.4 mV on this one, and 14.3 mV with the falling copy's drain taken off ``va``, so that copy is not the cause. The extracted devices differ only in the parts taken out, which carry no current at DC, and the draws fall on renumbered devices, so the two sets of samples are not the same draws. The cause is not traced. A sum from the device areas gives about 13 mV (MP1's 2.3 mV counting once for each of about five stack devices at code 100, the units' own and stage B's, estimate), which suggests that the earlier figure was the low one. The fifth revision's redraw renumbered the extracted devices again, and the same 30 seeds now give 9.2 mV (sign-off), so the figure moves by half with the draws and the sum above is the better guide.
 
-The reassert levels at 0 C on 1 V/ms on the signed-off netlist, with nominal passives, are 0.737 V at tt, 0.444 V at ss, 0.725 V at ff, 0.638 V at sf and 0.538 V at fs (crossings). Before this revision ss and sf never reasserted there, and fs reasserted at 0.549 V.
+Fifth revision: a fast power-down at low passives
+-------------------------------------------------
+
+- **The fast power-down lost its reassert at the kit's low passives.** At ss and sf, 0 C, on a rail falling at 1 V/ms, the monitor reasserted with nominal and high passives only. With res and cap low, ss straight after the rise and sf after 10 ms at 1.8 V never reasserted, with ``va`` at 0.405 and 0.476 V as the rail passed 0.5 V (crossings, power-down rows, on the fourth revision's netlist). The grid runs with nominal passives and each CI corner with its own, so slow PMOS had never met low passives.
+
+  Cause: on such a fall only the falling mirror takes the stack's well charge out of ``va``, since MP1 carries tens of picoamps, and that current follows the capacitor corner while the wells' charge does not. Two things left it without margin. The copies conduct only once ``f`` is 0.2 to 0.3 V below vss, and the standard 1/1 um rising diode left ``f`` at 0.40 V after a 1 V/ms rise and at 0.16 V after a hold, so the first 0.4 to 0.7 V of the fall moved nothing out of ``va``. At 0 C on 1 V/ms ``va`` settles over several hundred millivolts of rail, so that travel counts there, while at 27 C on 0.1 V/ms it does not. Also, at ss and 0 C the cascode bias sags on the fast fall, the cascode passes only 1 to 25 pA, and the mirror runs on the gate drag's current (device currents by hand).
+
+  Fix: the rising diode is an lvt 4/0.5 um NMOS, and the falling MIM went from 0.55 to 0.70 pF (18.5 x 18.5 um). ``f`` now sits at about 0.26 V after a 1 V/ms rise and near vss after a hold. The core area, DRC and LVS are unchanged. Runs on copies of the netlist (power-down deck at low passives by hand, reassert levels for ss straight after the rise and sf after the hold):
+
+  - Clamp and copy lvt, or standard at 4/1 um (``f`` at -0.19 to -0.24 V), with the gate drag at the same W/L share: sf reasserted at 0.65 to 0.79 V, but ss lost it. The drag's current fell from about 100 to 60 pA at the higher ``f``, the mirror gate lagged, the cascode bias collapsed with it and ``vb`` stayed low.
+  - The lvt rising diode alone: 0.530 and 0.480 V, and 34.5 mV of hysteresis at sf (lag bench), because on a falling rail the diode at V_GS = 0 leaks part of the MIM's current past the copies at fast NMOS and 27 C. With the MIM a further 15% down, sf lost the reassert again. A 10/0.5 um diode leaked more at 0 C and gave 0.378 V for sf.
+  - The lvt diode with 0.62 pF, drawn: 0.595 and 0.631 V (crossings), and 0.538 and 0.526 V with the MIM 10% under the low passives. With the brown-out chain's 40 fF on ``va`` (design review R31), sf after the hold lost the reassert at low passives (``va`` 0.451 V at a 0.5 V rail). 0.73 pF (19 x 19 um) brought the hysteresis at sf to 26.1 mV, and to 19.1 mV with high passives (lag bench).
+
+  With 0.70 pF the four power-down rows reassert at 0.652 and 0.786 V (ss, straight after the rise and after the hold) and 0.796 and 0.703 V (sf), with ``va`` at 0.087 to 0.217 V as the rail passes 0.5 V (crossings). With the MIM 10% under the low passives they give 0.601, 0.739, 0.751 and 0.639 V, and at low passives with 40 fF more on ``va`` 0.605, 0.719, 0.737 and 0.585 V (by hand on copies of the netlist). Both together lose sf after the hold (by hand, on the 0.62 pF draft with its MIM set to 18.5 um), so the brown-out chain must take its gate load on ``va`` at or under the planned 40 fF. The hysteresis at sf, 27 C on 0.1 V/ms is 28.5 mV (crossings), 21.1 mV with high passives and 34.8 mV with low ones, and 35.6 mV with the 40 fF (lag bench by hand). In the sign-off every row holds at the five corners, with hysteresis of 28.5 to 43.6 mV, rising lags of 0.2 to 9.9 mV and falling lags of -0.2 to 7.2 mV, against 26.1 to 44.3, -0.1 to 9.7 and -2.1 to 7.7 mV before (clean-clone sign-offs of both revisions on the same machine).
+
+- **The falling edges now lead at slow PMOS off the CI ramps.** The mirror that the fast power-down at low passives needs sinks more than the wells give where I_A is larger against S: the falling edge leads by 27.5 mV at ss, 0 C on 0.1 V/ms, by 26.0 mV at ss, 27 C on 1 V/ms, and by 59.6 and 66.8 mV at sf, 0 C on 0.1 V/ms and 27 C on 1 V/ms (crossings, where they had led by 9.6, 1.4, 14.2 and 6.5 mV). A leading falling edge asserts the reset early, the safe side. At 0 C on 1 V/ms, where the lags are recorded only, the reassert levels with nominal passives are now 0.813 V at tt, 0.722 V at ss, 0.740 V at ff, 0.838 V at sf and 0.713 V at fs (0.737, 0.444, 0.725, 0.638 and 0.538 V before), so on that ramp at tt the reassert comes 4.6 mV under the trigger, which itself lags 80 mV. Every one of these pairings already missed a lag row and stays listed in signoff/pending with its new figures.
 
 Open failures
 -------------
 
-- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 12 pairings miss them, every one by lagging but sf at 0 C on 0.1 V/ms, whose falling edge also leads by 14.2 mV, the safe side. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 130 mV, hysteresis of 136 and 152 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising). There I_A is a few tens of picoamps and the rising limiter caps the compensation at 0.4·I_A, while a larger rising limiter lets ``va`` ride up with a fast rail at sf. Function holds at every pairing, and no release comes early. Each miss is listed in signoff/pending.
-- **The hysteresis at sf is 26 mV** on the signed-off netlist (sign-off), inside the row's 20 to 60 mV but short of the 30 mV aim. It is about 34 mV with the brown-out chain's gates on ``va``, for which the compensation was sized (by hand, fourth revision).
-- **The rising lag at fs is 9.7 mV** against 10 mV (sign-off). It is stage B's: vb's charge against K·I_L at weak NMOS (design review R21). The compensation leaves it where it was.
+- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 12 pairings miss them. At slow PMOS the rising edge lags and the falling edge leads. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 131 mV, falling leads of 60 and 67 mV, hysteresis of 91 and 92 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising, 28 and 26 mV leading). There I_A is a few tens of picoamps, the rising limiter caps the compensation at 0.4·I_A while a larger rising limiter lets ``va`` ride up with a fast rail at sf, and the falling mirror, sized for the fast power-down at low passives, sinks more than the wells give. The other misses are lags of 10.1 to 34 mV at tt, ss at 70 C, ff and fs. Function holds at every pairing and at the four power-downs with low passives, and no release comes early. Each miss is listed in signoff/pending.
+- **The hysteresis at sf is 28.5 mV** on the signed-off netlist (sign-off), inside the row's 20 to 60 mV but short of the 30 mV aim, and 21.1 mV with high passives (lag bench by hand). It is 35.6 mV with the brown-out chain's 40 fF on ``va``, for which the falling MIM was sized (by hand, fifth revision). The falling MIM trades the two: each 10% more takes about 3 mV off it.
+- **Two rows sit within one bench sample of their limits.** The rising lag at fs is 9.95 mV against 10 mV, and the largest trim step at tt is 50.0 mV against 50 mV (sign-off). A trigger is read on a rail sampled every 0.5 mV, and the fifth revision moved the slow ramp's trigger at fs by 0.22 mV and the trigger of code 100 at tt by 0.38 mV against the fourth (9.73 and 49.62 mV there, both sign-offs on the same machine), less than one sample, with every other code's trigger unchanged. The rising lag at fs is stage B's: vb's charge against K·I_L at weak NMOS (design review R21). The largest step is the one from code 100 to 101, one unit plus the residual drops of the switches that change.
 - **Temperature stretch.** The untrimmed shift to 70 C is +103.9 to +138.4 mV over the five corners against the stretch row's 80 mV (sign-off). The shift to 0 C now meets its stretch row (-56.6 to +63.0 mV), since sf at 0 C no longer lags 200 mV. The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs of the first stage A, not run again on the 0.5 um fingers). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 14.7 nA (sign-off).
 - **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The fast power-down at low passives, run as a crossing, added C1. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
 
 Runs named below:
 
@@ -24,7 +24,7 @@ Runs named below:
    * - R1
      - ss at 0 C on a 1 V/ms rail: leakers 18 to 250 pA against well loads of tens of fF give 90 to 180 mV of lag.
      - Breaks hysteresis, function and temp_shift_cold.
-     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. Since the fourth revision's falling copy without a limiter (R30), ss at 0 C on 1 V/ms reasserts at 0.444 V.
+     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. ss at 0 C on 1 V/ms reasserts at 0.722 V with nominal passives and at 0.652 V or more with low ones (crossings).
      - hysteresis, function and the lag rows at every corner (sign-off). ``grid_function`` at ss, 0 C on 1 V/ms (sign-off), and the crossings with ``va`` on the falling ramp and the mirror's V_SG.
    * - R2
      - The falling edge of ``vc`` waits on MP5's leakage, so ``rst_n`` may never reassert on a fast falling rail.
@@ -104,7 +104,7 @@ Runs named below:
    * - R16
      - On a fast falling rail ``va`` stays up and the monitor never reasserts.
      - Breaks function at the crossing.
-     - Stage A's falling mirror takes its share of S times 0.55 pF straight out of ``va``, and a twentieth of the same current drags the mirror's gate down (R18, R30). Every process reasserts at 0 C on 1 V/ms, ss at 0.444 V and sf at 0.638 V (crossings). With the third revision's 30-finger limiter on that copy ss and sf never did.
+     - Stage A's falling mirror takes its share of S times 0.70 pF straight out of ``va``, and about a fifth of the same current drags the mirror's gate down (R18, R30). An lvt diode on the MIM's plate lets the copies conduct early in a fall (C1). Every process reasserts at 0 C on 1 V/ms, ss at 0.722 V and sf at 0.838 V (crossings). With the third revision's 30-finger limiter on that copy ss and sf never did.
      - ``grid_function`` at every corner (sign-off).
    * - R17
      - The 2.0 pF capacitor on ``va`` pushed S·C into ``va`` before the stack conducted. Where that exceeded I_A, ``va`` rode up with the rail: sf at 27 C on 0.1 V/ms released 91 mV early (-54.7 mV of hysteresis), and tt at 0 C on 1 V/ms released at a 0.369 V rail.
@@ -139,7 +139,7 @@ Runs named below:
    * - R25
      - The ramp compensation was sized against that junction: on the corrected netlist the 0.4 pF rising MIM led by 12.1 and 7.6 mV at sf.
      - A locked row at sf, the lag rows, and area and current for a load that does not exist.
-     - Sized again on the corrected netlist: 0.2 pF rising, 0.55 pF falling without its 30-finger limiter, the falling-rail pull-down removed, and the gate drag set by its own W/L. The core went from 19,125 to 12,774 um2 (design notes, fourth revision).
+     - Sized again on the corrected netlist: 0.2 pF rising, 0.55 pF falling without its 30-finger limiter (0.70 pF since C1), the falling-rail pull-down removed, and the gate drag resized to 0.42/3.5 um. The core went from 19,125 to 12,774 um2 (design notes, fourth revision).
      - The locked rows and the lag rows at the five corners (sign-off); grid_function and grid_early; ``make crossings``.
    * - R26
      - temp_shift_cold at sf sat 5 mV inside its limit before the brown-out chain loads ``va``.
@@ -164,7 +164,7 @@ Runs named below:
    * - R30
      - Taking out falling compensation could lose the reassert on a cold, fast power-down, unseen under one pending grid row.
      - The chip left out of reset on a fast power-down.
-     - The falling copy lost its limiter instead, and every point of the grid reasserts, so no grid point stands in pending. The gate drag's share is set by its own W/L (0.42/3.5 um). The reassert levels at 0 C on 1 V/ms are recorded in the design notes.
+     - The falling copy lost its limiter instead, and every point of the grid reasserts, so no grid point stands in pending. The gate drag (0.42/3.5 um) takes about a fifth of the MIM's current. The reassert levels at 0 C on 1 V/ms are recorded in the design notes.
      - grid_function at all 45 points (sign-off); ``make crossings``.
    * - R31
      - MN2_2 and MH2 at 12/2 um would put a third of the junction back on ``va``.
@@ -176,6 +176,11 @@ Runs named below:
      - A budget the design does not follow, at the corner that released early.
      - The limiter keeps 0.4·I_A, written beside its size in the netlist. grid_early decides, and no point of the grid releases early with 0.2 pF behind it.
      - grid_early at all 45 points (sign-off).
+   * - C1
+     - ss and sf, 0 C, 1 V/ms, low passives: no reassert.
+     - Chip left out of reset.
+     - lvt rising diode on the falling MIM's plate, MIM 0.55 to 0.70 pF.
+     - Power-down rows of ``make crossings``.
 
 R20 and R22 belong to the brown-out chain and come with it.
 

@@ -2,7 +2,7 @@
 
 The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
 
-The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp. The rising one is limited to a share of stage A's leaker current, so it never makes a release early, and the falling one is not, so a fast power-down reasserts the output even at slow PMOS and 0 C. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist, as the next section describes.
+The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp. The rising one is limited to a share of stage A's leaker current, so it never makes a release early, and the falling one is not, so a fast power-down reasserts the output even at slow PMOS, 0 C and the kit's low capacitor corner. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist, as the next section describes.
 
 ```
  vrail ─┬──────────────────┬───────────────────┬───────────────────┬──────────
@@ -17,7 +17,7 @@ The core is a cascade of three generalized voltage detectors, after "A Novel and
 
 ## The netlist that signs off
 
-Magic gives the diffusion of a net that touches no device terminal to one terminal on that net, whatever well that terminal sits in. In the drawn core it puts the substrate taps' p+ diffusion on vss (about 131 um2) on a PMOS dummy in the n-well of stage A's output `va`, so a simulation of Magic's netlist carries about 200 fF of p+ to n-well junction from `va` to vss that the silicon lacks, since the taps sit in the substrate. Both configurations therefore sign off on Magic's netlist less exactly the taps' area and perimeter. `make netlist` draws the core, takes Magic's own netlist from the build-only configuration layout/detector_core.toml, and `scripts/substrate_taps.py` measures the taps in the GDS, takes them off the one PMOS terminal on vss that holds them, checks that nothing else changed, and writes build/silicon/detector_core.spice, which signoff/ names as the core's `extracted` netlist. The design notes give the figures.
+Magic gives the diffusion of a net that touches no device terminal to one terminal on that net, whatever well that terminal sits in. In the drawn core it puts the substrate taps' p+ diffusion on vss (about 132 um2) on a PMOS dummy in the n-well of stage A's output `va`, so a simulation of Magic's netlist carries about 200 fF of p+ to n-well junction from `va` to vss that the silicon lacks, since the taps sit in the substrate. Both configurations therefore sign off on Magic's netlist less exactly the taps' area and perimeter. `make netlist` draws the core, takes Magic's own netlist from the build-only configuration layout/detector_core.toml, and `scripts/substrate_taps.py` measures the taps in the GDS, takes them off the one PMOS terminal on vss that holds them, checks that nothing else changed, and writes build/silicon/detector_core.spice, which signoff/ names as the core's `extracted` netlist. The design notes give the figures.
 
 ## Ports
 
@@ -36,32 +36,32 @@ The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the
 |---|---|---|---|---|---|---|---|
 | releases once, rail to rail, at typical (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | releases once, rail to rail, at every corner (1 = yes) | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77522 | V | fs temp=27 sample 17 | 0.77522 | 0.82274 | met on the schematic |
-| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.19337 | V | tt | 0.19337 | 0.19337 | met on the schematic |
-| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14763 | V | tt | 0.14763 | 0.14763 | met on the schematic |
-| largest step between adjacent codes | at most 0.05 | 0.04962 | V | tt | 0.04962 | 0.04962 | met on the schematic |
-| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.047878 | V | tt | 0.047878 | 0.047878 | met on the schematic |
-| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.012549 | V | tt, sigma of 30 samples | 0.012549 | 0.012549 | met on the schematic |
-| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.063 | V | sf | -0.056623 | 0.063 | met on the schematic |
-| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.13841 | V | fs | 0.1039 | 0.13841 | met on the schematic |
-| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.063 | V | sf | -0.056623 | 0.063 | met on the schematic (stretch) |
-| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.13841 | V | fs | 0.1039 | 0.13841 | missed on the schematic (stretch) |
-| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.026092 | V | sf | 0.026092 | 0.044275 | met on the schematic |
+| trigger after trim at 27 C, code chosen per corner and sample | at least 0.75, at most 0.85 | 0.77422 | V | fs temp=27 sample 7 | 0.77422 | 0.82472 | met on the schematic |
+| trigger(mid code 4) minus trigger(code 0) | at least 0.14 | 0.19299 | V | tt | 0.19299 | 0.19299 | met on the schematic |
+| trigger(code 7) minus trigger(mid code 4) | at least 0.14 | 0.14801 | V | tt | 0.14801 | 0.14801 | met on the schematic |
+| largest step between adjacent codes | at most 0.05 | 0.049999 | V | tt | 0.049999 | 0.049999 | met on the schematic |
+| smallest step between adjacent codes (code up, trigger up) | at least 0 | 0.047499 | V | tt | 0.047499 | 0.047499 | met on the schematic |
+| trigger sigma under mismatch before trim, mid code | at most 0.015 | 0.0092114 | V | tt, sigma of 30 samples | 0.0092114 | 0.0092114 | met on the schematic |
+| untrimmed trigger at 0 C minus at 27 C | at least -0.15, at most 0.15 | 0.063 | V | sf | -0.056616 | 0.063 | met on the schematic |
+| untrimmed trigger at 70 C minus at 27 C | at least -0.15, at most 0.15 | 0.13803 | V | fs | 0.1035 | 0.13803 | met on the schematic |
+| stretch: untrimmed shift to 0 C | at least -0.08, at most 0.08 | 0.063 | V | sf | -0.056616 | 0.063 | met on the schematic (stretch) |
+| stretch: untrimmed shift to 70 C | at least -0.08, at most 0.08 | 0.13803 | V | fs | 0.1035 | 0.13803 | missed on the schematic (stretch) |
+| rising trigger minus falling release on the corner's ramp | at least 0.02, at most 0.06 | 0.028455 | V | sf | 0.028455 | 0.043552 | met on the schematic |
 | output edges on a 0.1 V/ms ramp with 20 mV pp of 10 kHz ripple | at least 1, at most 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 | output excursions above 100 mV between a 0.25 V rail and the release edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 14.69 | nA | tt | 14.69 | 14.69 | met on the schematic |
-| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 | 0.002302 | V | ff_hot | 0.000731 | 0.002302 | met on the schematic |
+| DC current, rail 0 to 1.8 V, outside 60 mV of either threshold | at most 20 | 14.692 | nA | tt | 14.692 | 14.692 | met on the schematic |
+| model against transistors: worst trigger error over codes 0 to 7 at 0 C and 70 C | at most 0.01 | 0.002505 | V | ff_hot | 0.000731 | 0.002505 | met on the schematic |
 | largest drop of an ON trim switch just above the trigger, codes 000, 011 and 100 | at most 0.5 | 0.1027 | mV | tt | 0.1027 | 0.1027 | met on the schematic |
-| rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.009728 | V | fs | -0.000149 | 0.009728 | met on the schematic |
-| falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.00772 | V | fs | -0.002149 | 0.00772 | met on the schematic |
+| rising lag: trigger on the corner's ramp minus trigger on a ramp 1000 times slower, code 100 | at least -0.01, at most 0.01 | 0.009947 | V | fs | 0.000231 | 0.009947 | met on the schematic |
+| falling lag: reassert on a ramp 1000 times slower minus reassert on the corner's ramp, code 100 | at least -0.01, at most 0.01 | 0.007215 | V | fs | -0.000165 | 0.007215 | met on the schematic |
 | releases once and reasserts once, rail to rail, at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms (1 = yes), code 100 | at least 1 | 1 |  | tt slope=0.01 temp=0 | 1 | 1 | met on the schematic |
-| trigger on the ramp minus trigger on 0.01 V/ms at the same corner and temperature, code 100 | at least -0.01 | -0.001149 | V | sf slope=0.1 temp=27 | -0.001149 | 0.47833 | met on the schematic |
+| trigger on the ramp minus trigger on 0.01 V/ms at the same corner and temperature, code 100 | at least -0.01 | -0.000702 | V | sf slope=0.1 temp=27 | -0.000702 | 0.47858 | met on the schematic |
 
 The drawn core's own configuration, `signoff run signoff/detector_core.toml`, passes DRC, LVS and its planted layout fault, and judges the core alone with `vc` loaded by the output buffer:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| detector core alone, vc loaded by the output buffer: rising release minus falling reassert on the corner's ramp | at least 0.02, at most 0.06 | 0.026548 | V | sf | 0.026548 | 0.044147 | met |
+| detector core alone, vc loaded by the output buffer: rising release minus falling reassert on the corner's ramp | at least 0.02, at most 0.06 | 0.027611 | V | sf | 0.027611 | 0.043174 | met |
 
 ![Layout of the detector core](doc/detector_core_layout.png)
 
@@ -79,7 +79,7 @@ Pass the tests (pytest on the measurement code, the layout drawn and the Verilog
 
     make check
 
-`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 10 min 39 s on this machine's 8 cores (exit 0, 424 tests passed): both configurations end SIGNOFF PASS. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives outside CI (about 14 minutes at `JOBS=4`) and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
+`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 29 min 51 s on this machine's 8 cores (exit 0, 436 tests passed): both configurations end SIGNOFF PASS. The previous revision's run took 31 min 31 s on the same machine the same day, where it had once taken 10 min 39 s, so the time follows the machine's load and sits at the specification's 30-minute aim. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives, and a fast power-down at ss and sf, 0 C, with low passives, outside CI (about 15 to 18 minutes at `JOBS=7`), and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
 
 The monitor has no logic: its trim pins are static and its only gates are the buffer's transistors, so there is no logic bench, Icarus test, OpenROAD flow or logic fault.
 
@@ -89,7 +89,7 @@ The monitor has no logic: its trim pins are static and its only gates are the bu
 |---|---|
 | cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
 | layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, detector_core.toml, the build-only configuration from which `make netlist` takes Magic's own netlist, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
-| benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, and block benches in benches/blocks/ |
+| benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, power_down (driven by `make crossings`), and block benches in benches/blocks/ |
 | scripts/ | measurement code, the trim, temperature and crossing drivers, the model bench and sweeps, the datasheet generator, the device tables, a runner for block decks, substrate_taps.py, which writes the netlist that signs off, and node_capacitance.py, which splits a node's load by contributor (`make va_load`) |
 | model/ | rail_monitor.va, the Verilog-A model for OpenVAF, with the transistor top's ports |
 | tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ (one layout fault, two circuit faults) |
