@@ -287,7 +287,7 @@ Stage A's compensation was sized again on this netlist at the five corners and a
 
 - **The rising compensation led at sf.** Without the junction the 0.4 pF rising MIM pushed more into ``va`` than its wells take at sf, and the monitor released 10.6 mV before its slow-ramp trigger (hysteresis 11.0 mV). With 0.25 pF and the 40 fF the sf hysteresis was 25.1 mV, and with 0.2 pF 30.1 mV (rise lag +4.4 mV), while ss_cold's rising lag went from 1.5 to 7.5 mV (by hand). The rising MIM is now 0.2 pF (10 x 10 um). Its limiter stays at 6 of MP1's 15 fingers, 0.4·I_A against the plan's guide of 0.3·I_A, because no point of the grid releases early with it (grid_early) and a smaller share only adds lag where the limiter binds, at slow PMOS and 0 C.
 - **The falling limiter starved the cold, fast reassert.** With the 40 fF on ``va`` and 0.2 or 0.25 pF rising, ss and sf at 0 C on 1 V/ms no longer reasserted, with ``va`` still at 0.62 and 0.77 V as the falling rail passed 0.5 V (by hand). The falling mirror's limiter of 30 of MP1's fingers caps its current at 2·I_A, a few tens of picoamps there, against about S times 250 fF of well charge. A 15-finger limiter made sf at 0 C on 0.1 V/ms reassert 207 mV late instead of 36 mV. Without the limiter the copy sinks the MIM's share of S·C directly. It is off at DC, since its gate is at vss and ``f`` sits at vss, and off on a rising rail, where ``f`` sits above vss. Every point of the grid then reasserted, ss at 0 C on 1 V/ms at 0.429 V and sf at 0.638 V, and the CI corners did not move (by hand). The limiter and its 30 fingers of well on ``va`` are gone.
-- **The falling MIM then overshot at sf.** With the limiter's well off ``va`` the 0.65 pF falling MIM led by 7.6 mV at sf, which left 20.6 mV of hysteresis without the 40 fF. 0.4 pF lagged by 6.9 mV but lost the reassert at ss and sf at 0 C on 1 V/ms with the 40 fF, and 0.5 pF lost it at sf (by hand). The falling MIM is 0.55 pF (16.5 x 16.5 um). The gate drag, whose share of the MIM's current is set by its own W/L against the two 1/1 um diodes, went from 0.42/4 to 0.42/3.5 um, so it carries about the current that it drew from 0.65 pF. With both at sf, 27 C on 0.1 V/ms the hysteresis is 26.1 mV without the 40 fF and 33.6 mV with it, and every cold, fast point reasserts both ways (by hand).
+- **The falling MIM then overshot at sf.** With the limiter's well off ``va`` the 0.65 pF falling MIM led by 7.6 mV at sf, which left 20.6 mV of hysteresis without the 40 fF. 0.4 pF lagged by 6.9 mV but lost the reassert at ss and sf at 0 C on 1 V/ms with the 40 fF, and 0.5 pF lost it at sf (by hand). The falling MIM became 0.55 pF (16.5 x 16.5 um), and 0.70 pF in the fifth revision. The gate drag went from 0.42/4 to 0.42/3.5 um, sized by its W/L against the two 1/1 um diodes (its measured share is larger, Sizing), so that it carried about the current that it drew from 0.65 pF. With both at sf, 27 C on 0.1 V/ms the hysteresis was 26.1 mV without the 40 fF and 33.6 mV with it, and every cold, fast point reasserted both ways with nominal passives (by hand).
 - **The falling-rail pull-down did nothing.** Without it no probed point moved by more than 5 mV of ``va`` (by hand at ss, 0 C on 1 V/ms). Its nodes were not probed. The third revision had already seen its sense PMOS fail to fire at sf, and a held copy of the rail one junction drop above a falling rail may not reach a standard PMOS's threshold at slow devices and 0 C (estimate). It is gone with its 10 x 10 um MIM.
 - **Without the falling MIM** tt, fs and ss at 0 C on 1 V/ms and sf at 0 C on 0.1 V/ms lost the reassert (by hand, with the 0.4 pF rising MIM).
 - **Without the gate drag** (final sizes, no added load) tt, ss and fs at 0 C on 1 V/ms lost the reassert, the falling lag at fs rose to 13.3 mV and the hysteresis at sf fell to 17.1 mV (by hand). The falling mirror and the gate drag stay.

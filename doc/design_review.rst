@@ -204,10 +204,10 @@ Each fault is a patch under tests/faults/ that signoff applies to a copy of the 
    * - trim_groups_swapped
      - The gates of the bypass switches of groups 1 and 2 exchanged, so trim0 takes two units and trim1 one.
      - trim_monotonic
-     - The step from code 001 to 010 is -49.0 mV against +47.9 mV or more (trim bench at tt on the patched copy, extracted core less the taps' junction, fault run of the sign-off). The largest step becomes 99.0 mV.
+     - The step from code 001 to 010 is -48.5 mV against +47.5 mV or more (trim bench at tt on the patched copy, extracted core less the taps' junction, fault run of the sign-off). The largest step becomes 98.1 mV.
    * - hysteresis_switch_inverted
      - The hysteresis switch gated by the buffer's middle node instead of ``vc``, which turns the feedback around B negative.
      - hysteresis
-     - The hysteresis falls to 3.9, -0.8, 3.2, -4.4 and 5.9 mV at tt, ss_cold, ff_hot, sf and fs (26.1 to 44.3 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core less the taps' junction, fault run of the sign-off).
+     - The hysteresis falls to 3.5, -2.3, 3.2, -3.1 and 5.5 mV at tt, ss_cold, ff_hot, sf and fs (28.5 to 43.6 mV without it), and ``rst_n`` oscillates as the rail falls through the threshold (ramp bench on the patched copy, extracted core less the taps' junction, fault run of the sign-off).
 
 The exchanged trim switches move the model. The model bench fits stage A's drop at each of the eight codes from stage A alone, so on the patched copy the fitted drops follow the patched stack, and trim_monotonic catches the fault. The model figures on the patched copy were taken with the earlier fit, which split the drop by trim pin: ``drop_pin0`` moved from 45.1 to 88.7 mV and ``drop_pin1`` from 88.7 to 45.1 mV at tt. They were not taken again with the code-by-code fit. The inverted hysteresis switch adds a port to the core, and the model bench, which opens the core by its six ports, does not run on that copy.
