@@ -30,8 +30,8 @@ xmpo5 vb g vrail vrail sky130_fd_pr__pfet_01v8_lvt w=2 l=8 as=0.58 ad=0.58 ps=4.
 * at 0 C on 1 V/ms it lagged until the mirror was off. f carries stage A's falling-rail current
 * (S times 0.70 pF, and nothing at DC or on a rising rail), and this copy takes about a fifth of
 * it out of the gate. A standard NMOS at L = 3.5 um leaks about four times more a square than at
-* 1 um, so its share is about twice what its W/L against the 1/1 um diodes gives. At slow NMOS
-* and 0 C the cascode bias sags on a fast fall, and this current then carries the mirror.
+* 1 um, so its share is three to four times what its W/L against the 1/1 um diodes gives. At
+* slow NMOS and 0 C the cascode bias sags on a fast fall, and this current then carries the mirror.
 xmgd g vss f vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42
 
 * DETECTOR STACK
