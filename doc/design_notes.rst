@@ -301,7 +301,7 @@ Fifth revision: a fast power-down at low passives
 
   Cause: on such a fall only the falling mirror takes the stack's well charge out of ``va``, since MP1 carries tens of picoamps, and that current follows the capacitor corner while the wells' charge does not. Two things left it without margin. The copies conduct only once ``f`` is 0.2 to 0.3 V below vss, and the standard 1/1 um rising diode left ``f`` at 0.40 V after a 1 V/ms rise and at 0.16 V after a hold, so the first 0.4 to 0.7 V of the fall moved nothing out of ``va``. At 0 C on 1 V/ms ``va`` settles over several hundred millivolts of rail, so that travel counts there, while at 27 C on 0.1 V/ms it does not. Also, at ss and 0 C the cascode bias sags on the fast fall, the cascode passes only 1 to 25 pA, and the mirror runs on the gate drag's current (device currents by hand).
 
-  Fix: the rising diode is an lvt 4/0.5 um NMOS, and the falling MIM went from 0.55 to 0.70 pF (18.5 x 18.5 um). ``f`` now sits at about 0.26 V after a 1 V/ms rise and near vss after a hold. The core area, DRC and LVS are unchanged. Runs on copies of the netlist (power-down deck at low passives by hand, reassert levels for ss straight after the rise and sf after the hold):
+  Fix: the rising diode is an lvt 4/0.5 um NMOS, and the falling MIM went from 0.55 to 0.70 pF (18.5 x 18.5 um). ``f`` now sits at about 0.26 V after a 1 V/ms rise and near vss after a hold. The core area, DRC and LVS are unchanged. Runs on copies of the netlist (a power-down deck at low passives by hand, the ramp bench with the hold given, reassert levels for ss straight after the rise and sf after the hold):
 
   - Clamp and copy lvt, or standard at 4/1 um (``f`` at -0.19 to -0.24 V), with the gate drag at the same W/L share: sf reasserted at 0.65 to 0.79 V, but ss lost it. The drag's current fell from about 100 to 60 pA at the higher ``f``, the mirror gate lagged, the cascode bias collapsed with it and ``vb`` stayed low.
   - The lvt rising diode alone: 0.530 and 0.480 V, and 34.5 mV of hysteresis at sf (lag bench), because on a falling rail the diode at V_GS = 0 leaks part of the MIM's current past the copies at fast NMOS and 27 C. With the MIM a further 15% down, sf lost the reassert again. A 10/0.5 um diode leaked more at 0 C and gave 0.378 V for sf.

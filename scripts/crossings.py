@@ -19,7 +19,7 @@ import waveforms  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LAG_DECK = ROOT / "benches" / "lag.sp"
-POWER_DOWN_DECK = ROOT / "benches" / "power_down.sp"
+RAMP_DECK = ROOT / "benches" / "ramp.sp"
 BLOCK_DECKS = sorted((ROOT / "benches" / "blocks").glob("*.sp"))
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -152,12 +152,20 @@ def run_monitor(pairing, folder, core):
     return result
 
 
+def power_down_deck(folder, core):
+    """The ramp bench, saving only what the power-down reads and writing va beside the output."""
+    columns = "v(ramp) v(rail) v(rst_n) v(xdut.xcore.va)"
+    text = RAMP_DECK.read_text().replace(".control\nrun\n", f".control\nsave {columns}\nrun\n")
+    text = text.replace("wrdata ramp.dat v(ramp) v(rail) v(rst_n)", f"wrdata ramp.dat {columns}")
+    if text.count(columns) != 2:
+        raise waveforms.MeasurementError(f"{RAMP_DECK} no longer runs and writes ramp.dat as expected")
+    return monitor_deck(text, RAMP_DECK, folder, core)
+
+
 def run_power_down(case, folder, core):
     params = [("slope", case.slope), ("hold_time", case.hold_ms * 1e-3)]
-    deck = monitor_deck(POWER_DOWN_DECK.read_text(), POWER_DOWN_DECK, folder, core)
-    block_sim.run(deck, folder, case.process, case.temp, params=params, passives=case.passives)
-    ramp, rail, out, va = waveforms.read_wrdata(folder / "power_down.dat",
-                                                ["v(ramp)", "v(rail)", "v(rst_n)", "v(xdut.xcore.va)"])
+    block_sim.run(power_down_deck(folder, core), folder, case.process, case.temp, params=params, passives=case.passives)
+    ramp, rail, out, va = waveforms.read_wrdata(folder / "ramp.dat", ["v(ramp)", "v(rail)", "v(rst_n)", "v(xdut.xcore.va)"])
     figures = waveforms.release_figures(rail, out, ramp)
     result = {key: figures[key] for key in ("trigger_v", "reassert_v", "function", "failures") if key in figures}
     falling = falling_level(rail, ramp, va, FALLING_PROBE_V)
@@ -332,8 +340,8 @@ def power_down_lines(power_downs):
         "Fast power-down with low passives",
         "---------------------------------",
         "",
-        "The power-down deck ramps the rail from 0 to 1.8 V and straight back to 0 at the slope given, after the",
-        "hold given at the top, with code 100, at the kit's resistor and capacitor corner given. Function is judged.",
+        "The ramp bench takes the rail from 0 to 1.8 V and straight back to 0 at the slope given, after the hold",
+        "given at the top, with code 100, at the kit's resistor and capacitor corner given. Function is judged.",
         "",
         ".. list-table::",
         "   :header-rows: 1",

@@ -282,7 +282,7 @@ def test_power_down_names_are_selected():
 def fake_power_downs(monkeypatch, results):
     def run(case, folder, core):
         if results[case.name] == "error":
-            raise SystemExit(f"ngspice failed on power_down.sp at {case.process} {case.temp} C, low passives")
+            raise SystemExit(f"ngspice failed on ramp.sp at {case.process} {case.temp} C, low passives")
         return dict(results[case.name])
 
     monkeypatch.setattr(crossings, "run_power_down", run)
@@ -307,15 +307,29 @@ def test_a_power_down_error_exits_non_zero(monkeypatch, tmp_path):
     out = tmp_path / "crossings.rst"
     assert crossings.main(["--only", "sf_0c_1_low_hold0", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]) == 1
     page = out.read_text()
-    assert "Runs that failed" in page and "power-down bench: ngspice failed on power_down.sp" in page
+    assert "Runs that failed" in page and "power-down bench: ngspice failed on ramp.sp" in page
     assert "the power-down did not run" in page.split("Judged misses")[1]
 
 
 def test_monitor_deck_puts_the_core_in(tmp_path):
     core = tmp_path / "core.spice"
-    path = crossings.monitor_deck(crossings.POWER_DOWN_DECK.read_text(), crossings.POWER_DOWN_DECK, tmp_path / "run", core)
+    path = crossings.monitor_deck(crossings.LAG_DECK.read_text(), crossings.LAG_DECK, tmp_path / "run", core)
     text = path.read_text()
-    assert path.name == "power_down.sp" and f'.include "{core.resolve()}"' in text
+    assert path.name == "lag.sp" and f'.include "{core.resolve()}"' in text
     assert "../cells/rail_monitor.spice" not in text and ".subckt rail_monitor" in text
     with pytest.raises(crossings.waveforms.MeasurementError, match="no longer includes the monitor"):
-        crossings.monitor_deck("Title\n.end\n", crossings.POWER_DOWN_DECK, tmp_path / "bad", core)
+        crossings.monitor_deck("Title\n.end\n", crossings.LAG_DECK, tmp_path / "bad", core)
+
+
+def test_power_down_deck_saves_and_writes_va(tmp_path):
+    text = crossings.power_down_deck(tmp_path / "run", None).read_text()
+    assert ".control\nsave v(ramp) v(rail) v(rst_n) v(xdut.xcore.va)\nrun\n" in text
+    assert "wrdata ramp.dat v(ramp) v(rail) v(rst_n) v(xdut.xcore.va)" in text
+
+
+def test_power_down_deck_refuses_a_changed_ramp_bench(tmp_path, monkeypatch):
+    changed = tmp_path / "ramp.sp"
+    changed.write_text(crossings.RAMP_DECK.read_text().replace("wrdata ramp.dat", "wrdata other.dat"))
+    monkeypatch.setattr(crossings, "RAMP_DECK", changed)
+    with pytest.raises(crossings.waveforms.MeasurementError, match="no longer runs and writes ramp.dat"):
+        crossings.power_down_deck(tmp_path / "run", None)

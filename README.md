@@ -89,7 +89,7 @@ The monitor has no logic: its trim pins are static and its only gates are the bu
 |---|---|
 | cells/ | one subcircuit a file: stack_detector, n_detector, restoring_detector (in detector_core), output_buffer, and the top rail_monitor |
 | layout/ | draw_core.py (gdstk), which draws detector_core from the device sizes of cells/, detector_core.toml, the build-only configuration from which `make netlist` takes Magic's own netlist, and plot_core.py, which renders doc/detector_core_layout.png (`$PYTHON_EXE layout/plot_core.py build/gds/detector_core.gds`) |
-| benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, power_down (driven by `make crossings`), and block benches in benches/blocks/ |
+| benches/ | ngspice testbenches: ramp, lag, ripple, current, trigger (driven by the trim and tempco benches), switch_drop, core_ramp, and block benches in benches/blocks/ |
 | scripts/ | measurement code, the trim, temperature and crossing drivers, the model bench and sweeps, the datasheet generator, the device tables, a runner for block decks, substrate_taps.py, which writes the netlist that signs off, and node_capacitance.py, which splits a node's load by contributor (`make va_load`) |
 | model/ | rail_monitor.va, the Verilog-A model for OpenVAF, with the transistor top's ports |
 | tests/ | pytest cases of the measurement code, and the planted faults in tests/faults/ (one layout fault, two circuit faults) |
