@@ -317,6 +317,6 @@ Open failures
 - **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 12 pairings miss them. At slow PMOS the rising edge lags and the falling edge leads. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 131 mV, falling leads of 60 and 67 mV, hysteresis of 91 and 92 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising, 28 and 26 mV leading). There I_A is a few tens of picoamps, the rising limiter caps the compensation at 0.4·I_A while a larger rising limiter lets ``va`` ride up with a fast rail at sf, and the falling mirror, sized for the fast power-down at low passives, sinks more than the wells give. The other misses are lags of 10.1 to 34 mV at tt, ss at 70 C, ff and fs. Function holds at every pairing and at the four power-downs with low passives, and no release comes early. Each miss is listed in signoff/pending.
 - **The hysteresis at sf is 28.5 mV** on the signed-off netlist (sign-off), inside the row's 20 to 60 mV but short of the 30 mV aim, and 21.1 mV with high passives (lag bench by hand). It is 35.6 mV with the brown-out chain's 40 fF on ``va``, for which the falling MIM was sized (by hand, fifth revision). The falling MIM trades the two: each 10% more takes about 3 mV off it.
 - **Two rows sit within one bench sample of their limits.** The rising lag at fs is 9.95 mV against 10 mV, and the largest trim step at tt is 50.0 mV against 50 mV (sign-off). A trigger is read on a rail sampled every 0.5 mV, and the fifth revision moved the slow ramp's trigger at fs by 0.22 mV and the trigger of code 100 at tt by 0.38 mV against the fourth (9.73 and 49.62 mV there, both sign-offs on the same machine), less than one sample, with every other code's trigger unchanged. The rising lag at fs is stage B's: vb's charge against K·I_L at weak NMOS (design review R21). The largest step is the one from code 100 to 101, one unit plus the residual drops of the switches that change.
-- **Temperature stretch.** The untrimmed shift to 70 C is +103.9 to +138.4 mV over the five corners against the stretch row's 80 mV (sign-off). The shift to 0 C now meets its stretch row (-56.6 to +63.0 mV), since sf at 0 C no longer lags 200 mV. The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
+- **Temperature stretch.** The untrimmed shift to 70 C is +103.5 to +138.0 mV over the five corners against the stretch row's 80 mV (sign-off). The shift to 0 C now meets its stretch row (-56.6 to +63.0 mV), since sf at 0 C no longer lags 200 mV. The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.
 - **Leaker DIBL.** I(1.8 V)/I(trip) is 1.02 for MN1 (cascoded), 1.35 for the ready leaker, 1.48 to 1.69 for MP1 and 2.55 for MP5, against 1.5 (block runs of the first stage A, not run again on the 0.5 um fingers). A longer MP1 raised the lag at ss_cold, because the capacitor's correction comes from MP1's drain conductance. MP5 at 4/1 um gave 1.72 but raised the finisher's share over 0.1. The supply current row is met at 14.7 nA (sign-off).
 - **The finisher leaks 0.24 of MP5's current at ss and 0 C** with its gate at the released ``vb`` (block, restoring_detector), against 0.1. It is 0.03 at tt and 0.008 at ff and 70 C. MP6 is far stronger than both there, so C still holds high.

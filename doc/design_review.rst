@@ -144,7 +144,7 @@ Runs named below:
    * - R26
      - temp_shift_cold at sf sat 5 mV inside its limit before the brown-out chain loads ``va``.
      - The brown-out chain would break a locked row.
-     - The cold shift at sf is +63.0 mV and the hot shift at fs +138.4 mV against 150 mV (sign-off), with 40 fF for B2's gates counted while sizing. The hysteresis at sf is 26 mV on the signed-off netlist and about 34 mV with B2's load, so the 30 mV aim holds only once the brown-out chain is in.
+     - The cold shift at sf is +63.0 mV and the hot shift at fs +138.0 mV against 150 mV (sign-off), with 40 fF for B2's gates counted while sizing. The hysteresis at sf is 28.5 mV on the signed-off netlist and 35.6 mV with B2's load (by hand), so the 30 mV aim holds only once the brown-out chain is in.
      - temp_shift_cold and temp_shift_hot at the five corners (sign-off); sf at 0 C on 0.1 V/ms (crossings).
    * - R27
      - model_trigger, once met at ff_hot, went back into pending at 12.0 mV.
