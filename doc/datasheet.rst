@@ -74,6 +74,8 @@ In every testbench the detector core is the netlist extracted from its layout, l
 
 .. include:: generated/characteristics.rst
 
+The hysteresis and untrimmed shift rows are met at the five corners on their own ramps, but not at every ramp and temperature. On 1 V/ms at 0 C the hysteresis misses at tt, ss, sf and fs, and the shift to 0 C misses at ss and sf (+224.1 and +286.1 mV). The grid tables under "Ramps, temperatures and processes" give the figures, and doc/crossings.rst gives them with nominal passives.
+
 Trim
 ----
 
@@ -136,9 +138,13 @@ A fast ramp makes each edge late. On a rising rail the trigger comes a little ab
 Ramps, temperatures and processes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The table gives the trigger and the reassert level of each point. Every point releases once and reasserts once. At slow PMOS and 0 C the release comes late, about 125 mV after the slow ramp's trigger at sf on 0.1 V/ms and 300 to 480 mV at ss and sf on 1 V/ms, and a fast power-down there reasserts at 0.77 V at ss and 0.84 V at sf, ahead of its slow ramp's level. With the kit's low passives it reasserts at 0.65 to 0.80 V, straight after the rise or after 10 ms at 1.8 V (doc/crossings.rst). No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
+A real rail's slope does not follow the process, so the sign-off also ramps code 100 at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms at every corner (the grid bench, with the passives of each corner). The first table gives the trigger, the reassert level and the hysteresis of each point, and marks a hysteresis outside the row's 20 to 60 mV. Every point releases once and reasserts once. On 1 V/ms at 0 C the hysteresis is 4.6 mV at tt, 273.9 mV at ss_cold's process, 387.3 mV at sf and 162.2 mV at fs, and at 27 C on that ramp 60.7 to 92.4 mV at tt, sf and fs. The stages cannot follow a rail this fast at 0 C within the 20 nA current row, because stage A's leaker carries a few tens of picoamps at slow PMOS against its wells and stage B's mirror gate trails the rail at fs. At slow PMOS and 0 C the release comes late, about 125 mV after the slow ramp's trigger at sf on 0.1 V/ms and 300 to 480 mV at ss and sf on 1 V/ms, and a fast power-down there reasserts at 0.77 V at ss and 0.84 V at sf, ahead of its slow ramp's level. With the kit's low passives it reasserts at 0.65 to 0.80 V, straight after the rise or after 10 ms at 1.8 V (doc/crossings.rst). No point releases more than 10 mV before its own 0.01 V/ms trigger. doc/crossings.rst records the same grid with nominal passives, with the lags and the trim reach, and signoff/pending lists each miss.
 
 .. include:: generated/grid.rst
+
+The second table gives the untrimmed shift of the trigger from 27 C at each corner and slope of the same grid. It stays within ±150 mV except on 1 V/ms at ss and sf, where the rising lag at 0 C adds about 320 and 480 mV.
+
+.. include:: generated/grid_shift.rst
 
 No logic
 ~~~~~~~~

@@ -311,10 +311,26 @@ Fifth revision: a fast power-down at low passives
 
 - **The falling edges now lead at slow PMOS off the CI ramps.** The mirror that the fast power-down at low passives needs sinks more than the wells give where I_A is larger against S: the falling edge leads by 27.5 mV at ss, 0 C on 0.1 V/ms, by 26.0 mV at ss, 27 C on 1 V/ms, and by 59.6 and 66.8 mV at sf, 0 C on 0.1 V/ms and 27 C on 1 V/ms (crossings, where they had led by 9.6, 1.4, 14.2 and 6.5 mV). A leading falling edge asserts the reset early, the safe side. At 0 C on 1 V/ms, where the lags are recorded only, the reassert levels with nominal passives are now 0.813 V at tt, 0.722 V at ss, 0.740 V at ff, 0.838 V at sf and 0.713 V at fs (0.737, 0.444, 0.725, 0.638 and 0.538 V before), so on that ramp at tt the reassert comes 4.6 mV under the trigger, which itself lags 80 mV. Every one of these pairings already missed a lag row and stays listed in signoff/pending with its new figures.
 
+The cold, fast ramp: hysteresis and the untrimmed shift
+--------------------------------------------------------
+
+- **At 0 C on 1 V/ms the hysteresis and the shift to 0 C miss, and no run judged them.** The crossings recorded the hysteresis at 0 C on 1 V/ms without judging it, and the shift row was computed only on each CI corner's own ramp. Judged now, with the shift taken at each process and slope, the crossings give 4.6 mV at tt, 322.7 mV at ss, 387.3 mV at sf and 162.2 mV at fs (ff 49.4 mV), and shifts to 0 C of +223.9 mV at ss and +286.1 mV at sf on 1 V/ms. On the ramp bench straight back down, each process at its CI corner's passives, the figures are -11.5, 291.1, 379.2, 173.1 and 58.7 mV at tt, ss, sf, fs and ff, and 60.8, 95.7 and 77.7 mV at tt, sf and fs at 27 C (crossings). Every other shift lies between -70.0 and +144.6 mV.
+
+  Cause, from node voltages on the ramp bench at 1 and 0.01 V/ms (by hand): at ss and sf ``va`` trails its slow-ramp level by 190 to 230 mV at a 0.7 to 0.9 V rail. I_A is a few tens of picoamps there against about S times 250 fF of stack well charge, and the rising compensation can never push more than I_A into ``va`` without a release that rides up with the rail. At fs the mirror's gate trails the rail at a V_SG of about 0.11 V on the rise, so stage B trips late. At tt the falling edge leads by 101.5 mV, because the gate drag, sized for ss at low passives, holds the mirror's V_SG at 0.32 V against 0.26 V on the slow ramp.
+
+  Four attempts on copies of the signed-off netlist, ramp bench straight back down at 0 C on 1 V/ms, hysteresis at tt, ss, ff, sf and fs (by hand, against -11.5, 291.1, 58.7, 379.2 and 173.1 mV):
+
+  - The rising limiter at 10 of MP1's 15 fingers (0.67·I_A) with a 0.4 pF rising MIM: -27.9, 283.5, 56.3, 374.0 and 172.5 mV. The limiter is not what holds ``va`` back at ss.
+  - Stage A's fingers at L = 0.35 um, a denser leaker: 2.7, 133.1, 75.4, 56.5 and 235.1 mV, but the monitor drew 187 nA at tt, 27 C and 1.8 V against 14.7 nA (the row is 20 nA). Brought back under the current row by fewer fingers, the units would keep about a tenth of their gate area, and stage A's share of the trigger sigma would grow about three times (estimate).
+  - Stage B's mirror at K = 7: -6.5, 293.6, 52.5, 377.9 and 169.3 mV.
+  - The gate drag at half its current (L = 7 um): 63.1, 416.5, 83.3, 352.1 and 324.7 mV, and the fast power-down at ss with low passives reasserted only at 0.491 V (0.652 V with the drag as drawn). The drag moves tt and ff together, tt by about three times as much, so no drag puts both inside 20 to 60 mV.
+
+  None was kept. The ss and sf cases need about ten times the I_A at the same well charge, which the 20 nA row does not allow, and the falling edge at tt and the fast power-down at ss pull the drag in opposite directions. The misses stay listed in signoff/pending with these figures.
+
 Open failures
 -------------
 
-- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the lags and hysteresis at 40 pairings with nominal passives, and 12 pairings miss them. At slow PMOS the rising edge lags and the falling edge leads. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 131 mV, falling leads of 60 and 67 mV, hysteresis of 91 and 92 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising, 28 and 26 mV leading). There I_A is a few tens of picoamps, the rising limiter caps the compensation at 0.4·I_A while a larger rising limiter lets ``va`` ride up with a fast rail at sf, and the falling mirror, sized for the fast power-down at low passives, sinks more than the wells give. The other misses are lags of 10.1 to 34 mV at tt, ss at 70 C, ff and fs. Function holds at every pairing and at the four power-downs with low passives, and no release comes early. Each miss is listed in signoff/pending.
+- **Lags off the CI ramps at slow and skewed devices.** The crossings (doc/crossings.rst) judge the hysteresis at all 45 pairings and the lags at 40 with nominal passives, and 16 pairings miss one of them, four of them at 0 C on 1 V/ms (above). At slow PMOS the rising edge lags and the falling edge leads. The worst are sf at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (rising lags of 125 and 131 mV, falling leads of 60 and 67 mV, hysteresis of 91 and 92 mV) and ss at 0 C on 0.1 V/ms and at 27 C on 1 V/ms (34 and 40 mV rising, 28 and 26 mV leading). There I_A is a few tens of picoamps, the rising limiter caps the compensation at 0.4·I_A while a larger rising limiter lets ``va`` ride up with a fast rail at sf, and the falling mirror, sized for the fast power-down at low passives, sinks more than the wells give. The other misses are lags of 10.1 to 34 mV at tt, ss at 70 C, ff and fs. Function holds at every pairing and at the four power-downs with low passives, and no release comes early. Each miss is listed in signoff/pending.
 - **The hysteresis at sf is 28.5 mV** on the signed-off netlist (sign-off), inside the row's 20 to 60 mV but short of the 30 mV aim, and 21.1 mV with high passives (lag bench by hand). It is 35.6 mV with the brown-out chain's 40 fF on ``va``, for which the falling MIM was sized (by hand, fifth revision). The falling MIM trades the two: each 10% more takes about 3 mV off it.
 - **Two rows sit within one bench sample of their limits.** The rising lag at fs is 9.95 mV against 10 mV, and the largest trim step at tt is 50.0 mV against 50 mV (sign-off). A trigger is read on a rail sampled every 0.5 mV, and the fifth revision moved the slow ramp's trigger at fs by 0.22 mV and the trigger of code 100 at tt by 0.38 mV against the fourth (9.73 and 49.62 mV there, both sign-offs on the same machine), less than one sample, with every other code's trigger unchanged. The rising lag at fs is stage B's: vb's charge against K·I_L at weak NMOS (design review R21). The largest step is the one from code 100 to 101, one unit plus the residual drops of the switches that change.
 - **Temperature stretch.** The untrimmed shift to 70 C is +103.5 to +138.0 mV over the five corners against the stretch row's 80 mV (sign-off). The shift to 0 C now meets its stretch row (-56.6 to +63.0 mV), since sf at 0 C no longer lags 200 mV. The trigger is nearly proportional to absolute temperature. A kit junction diode in the fixed segment was worked by hand from its model card: at 400 um2 it drops about 0.44 V at 2.3 nA, with about -2.5 mV/K, which puts code 100 near 1.18 V, beyond the trim's reach. A diode-connected lvt PMOS at L = 2 um would need about 270 fingers. Neither was kept.

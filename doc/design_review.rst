@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The fast power-down at low passives, run as a crossing, added C1. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The fast power-down at low passives, run as a crossing, added C1, and the hysteresis and shift judged at 0 C on 1 V/ms added C2. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
 
 Runs named below:
 
@@ -24,7 +24,7 @@ Runs named below:
    * - R1
      - ss at 0 C on a 1 V/ms rail: leakers 18 to 250 pA against well loads of tens of fF give 90 to 180 mV of lag.
      - Breaks hysteresis, function and temp_shift_cold.
-     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. ss at 0 C on 1 V/ms reasserts at 0.722 V with nominal passives and at 0.652 V or more with low ones (crossings).
+     - The slow ramp goes with ss_cold and the fast ramp with ff_hot. Slow devices on the fast ramp were a crossing outside CI and are now points of the grid. The mirrored stage B and stage A's compensation mirrors close the CI corners. ss at 0 C on 1 V/ms reasserts at 0.722 V with nominal passives and at 0.652 V or more with low ones (crossings). Its hysteresis there (322.7 mV) and its shift to 0 C stay out of reach (C2).
      - hysteresis, function and the lag rows at every corner (sign-off). ``grid_function`` at ss, 0 C on 1 V/ms (sign-off), and the crossings with ``va`` on the falling ramp and the mirror's V_SG.
    * - R2
      - The falling edge of ``vc`` waits on MP5's leakage, so ``rst_n`` may never reassert on a fast falling rail.
@@ -181,6 +181,11 @@ Runs named below:
      - Chip left out of reset.
      - lvt rising diode on the falling MIM's plate, MIM 0.55 to 0.70 pF.
      - Power-down rows of ``make crossings``.
+   * - C2
+     - 0 C, 1 V/ms: hysteresis 4.6 to 387 mV at tt, ss, sf, fs; shift to 0 C +224 and +286 mV at ss, sf; neither judged.
+     - Binding rows missed off the CI ramps.
+     - Judged and listed; four attempts, out of reach within 20 nA.
+     - ``make crossings``.
 
 R20 and R22 belong to the brown-out chain and come with it.
 

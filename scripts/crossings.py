@@ -31,6 +31,7 @@ TRIM_TEMP = 27
 
 TRIM_WINDOW_V = (0.75, 0.85)
 HYSTERESIS_WINDOW_V = (0.02, 0.06)
+SHIFT_MAX_V = 0.150           # untrimmed, from 27 C to 0 C and to 70 C
 LAG_MAX_V = 0.010
 EARLY_MAX_V = 0.010
 FALLING_PROBE_V = 0.5
@@ -61,8 +62,8 @@ class Pairing(NamedTuple):
         return f"{self.process}, {self.temp} C, {self.slope:g} V/ms"
 
     @property
-    def judged(self):
-        """Whether hysteresis, lag and trim reach are judged; function and early are judged everywhere."""
+    def lags_judged(self):
+        """Whether the lags and the trim reach are judged; function, early and hysteresis are judged everywhere."""
         return not (self.slope == max(SLOPES) and self.temp == min(TEMPERATURES))
 
     @property
@@ -73,15 +74,18 @@ class Pairing(NamedTuple):
 GRID = [Pairing(*values) for values in product(PROCESSES, TEMPERATURES, SLOPES)]
 
 
-# The grid runs with nominal passives. A fast power-down at slow PMOS and 0 C also depends on the falling
-# MIM's current, which follows the kit's capacitor corner while the wells' charge does not, so it is run
-# again with low passives, straight after the rise and after a long hold at the top.
+# The grid runs with nominal passives and holds the top for a tenth of the rise. A fast power-down at slow
+# PMOS and 0 C also depends on the falling MIM's current, which follows the kit's capacitor corner while the
+# wells' charge does not, so it is run again with low passives, straight after the rise and after a long hold
+# at the top. The fastest ramp is also run straight back down at each process with its CI corner's passives,
+# where the falling edge comes before the stages have settled, and there the hysteresis is judged too.
 class PowerDown(NamedTuple):
     process: str
     temp: int
     slope: float
     passives: str
     hold_ms: float
+    hysteresis: bool = False
 
     @property
     def name(self):
@@ -93,7 +97,10 @@ class PowerDown(NamedTuple):
         return f"{self.process}, {self.temp} C, {self.slope:g} V/ms, {self.passives} passives, {hold}"
 
 
+CORNER_PASSIVES = {"tt": "nominal", "ss": "high", "ff": "low", "sf": "nominal", "fs": "nominal"}
 POWER_DOWNS = [PowerDown(process, 0, 1.0, "low", hold) for process in ("ss", "sf") for hold in (0, 10)]
+POWER_DOWNS += [PowerDown(process, temp, max(SLOPES), CORNER_PASSIVES[process], 0, True)
+                for process in PROCESSES for temp in TEMPERATURES]
 BY_NAME = {case.name: case for case in GRID + POWER_DOWNS}
 
 
@@ -167,7 +174,7 @@ def run_power_down(case, folder, core):
     block_sim.run(power_down_deck(folder, core), folder, case.process, case.temp, params=params, passives=case.passives)
     ramp, rail, out, va = waveforms.read_wrdata(folder / "ramp.dat", ["v(ramp)", "v(rail)", "v(rst_n)", "v(xdut.xcore.va)"])
     figures = waveforms.release_figures(rail, out, ramp)
-    result = {key: figures[key] for key in ("trigger_v", "reassert_v", "function", "failures") if key in figures}
+    result = {key: figures[key] for key in ("trigger_v", "reassert_v", "hysteresis_v", "function", "failures") if key in figures}
     falling = falling_level(rail, ramp, va, FALLING_PROBE_V)
     if falling is not None:
         result["va_falling_v"] = falling
@@ -240,9 +247,9 @@ def checks(pairing, monitor, reference, trim):
     if "error" in monitor:
         return [(True, f"the ramp did not run: {monitor['error']}")]
     found = []
-    judged = pairing.judged
+    judged = pairing.lags_judged
 
-    # function and early, everywhere
+    # function, early and hysteresis, everywhere
     if monitor.get("function") != 1:
         found.append((True, "function is 0: " + "; ".join(monitor.get("failures", []))))
     try:
@@ -252,12 +259,9 @@ def checks(pairing, monitor, reference, trim):
     except waveforms.MeasurementError as error:
         found.append((True, f"early not measured: {error}"))
 
-    # hysteresis and lags
-    hysteresis = monitor.get("hysteresis_v")
-    if hysteresis is None:
-        found.append((judged, "hysteresis not measured: the ramp has no trigger or reassert"))
-    elif not HYSTERESIS_WINDOW_V[0] <= hysteresis <= HYSTERESIS_WINDOW_V[1]:
-        found.append((judged, f"hysteresis {1e3 * hysteresis:.1f} mV is outside 20 to 60 mV"))
+    found += [(True, reason) for reason in hysteresis_misses(monitor)]
+
+    # lags
     for edge in ("rise", "fall"):
         lag = monitor.get(f"{edge}_v")
         if lag is None:
@@ -276,17 +280,64 @@ def checks(pairing, monitor, reference, trim):
     return found
 
 
+def hysteresis_misses(result):
+    hysteresis = result.get("hysteresis_v")
+    if hysteresis is None:
+        return ["hysteresis not measured: the ramp has no trigger or reassert"]
+    if not HYSTERESIS_WINDOW_V[0] <= hysteresis <= HYSTERESIS_WINDOW_V[1]:
+        return [f"hysteresis {1e3 * hysteresis:.1f} mV is outside 20 to 60 mV"]
+    return []
+
+
 def misses(pairing, monitor, reference, trim):
     return [reason for judged, reason in checks(pairing, monitor, reference, trim) if judged]
 
 
-def power_down_misses(result):
-    """A power-down's misses: it must release once and reassert once, rail to rail."""
+def power_down_misses(case, result):
+    """A power-down's misses: it must release once and reassert once, rail to rail, and hold its hysteresis
+    where the case judges it."""
     if "error" in result:
         return [f"the power-down did not run: {result['error']}"]
     if result.get("function") != 1:
         return ["function is 0: " + "; ".join(result.get("failures", []))]
-    return []
+    return hysteresis_misses(result) if case.hysteresis else []
+
+
+class Shift(NamedTuple):
+    process: str
+    slope: float
+    trigger_v: float | None
+    cold_v: float | None
+    hot_v: float | None
+
+    @property
+    def title(self):
+        return f"{self.process}, {self.slope:g} V/ms"
+
+
+def shifts(results):
+    """The untrimmed shift of the trigger from 27 C to 0 C and to 70 C at each process and slope whose three
+    temperatures were run; a shift is None where a run gave no trigger."""
+    triggers = {pairing: monitor.get("trigger_v") for pairing, monitor, *_ in results}
+    found = []
+    for process, slope in dict.fromkeys((pairing.process, pairing.slope) for pairing in triggers):
+        runs = [Pairing(process, temp, slope) for temp in (TRIM_TEMP, min(TEMPERATURES), max(TEMPERATURES))]
+        if not all(run in triggers for run in runs):
+            continue
+        middle, *ends = (triggers[run] for run in runs)
+        values = [None if middle is None or end is None else end - middle for end in ends]
+        found.append(Shift(process, slope, middle, *values))
+    return found
+
+
+def shift_misses(shift):
+    found = []
+    for label, value in (("0 C", shift.cold_v), ("70 C", shift.hot_v)):
+        if value is None:
+            found.append(f"untrimmed shift to {label} not measured: a ramp gave no trigger")
+        elif abs(value) > SHIFT_MAX_V:
+            found.append(f"untrimmed shift to {label} {1e3 * value:+.1f} mV is beyond +-150 mV")
+    return found
 
 
 def run_errors(results, references, power_downs=()):
@@ -305,6 +356,7 @@ def run_errors(results, references, power_downs=()):
         if pairing not in shown and "error" in monitor:
             errors.append((f"{pairing.title}, lag bench (reference)", monitor["error"]))
     return list(dict.fromkeys(errors))
+
 
 
 # REPORT
@@ -332,38 +384,72 @@ def early_text(monitor, reference):
         return ""
 
 
-def power_down_lines(power_downs):
-    """The power-down section of the report, and its misses as (case, reason)."""
-    if not power_downs:
-        return [], []
-    lines = [
-        "Fast power-down with low passives",
-        "---------------------------------",
-        "",
+RAMP_SECTIONS = (
+    (False, "Fast power-down with low passives", [
         "The ramp bench takes the rail from 0 to 1.8 V and straight back to 0 at the slope given, after the hold",
         "given at the top, with code 100, at the kit's resistor and capacitor corner given. Function is judged.",
+    ]),
+    (True, "Rise and fall without a hold", [
+        f"The ramp bench takes the rail from 0 to 1.8 V and straight back to 0 on {max(SLOPES):g} V/ms with code 100, each",
+        "process at the kit's resistor and capacitor corner of its CI corner (" + ", ".join(
+            f"{process} {passives}" for process, passives in CORNER_PASSIVES.items()) + ").",
+        "Function and the hysteresis (20 to 60 mV) are judged.",
+    ]),
+)
+
+
+def power_down_lines(power_downs):
+    """The sections of the cases run on the ramp bench, and their misses as (case, reason)."""
+    lines = []
+    found = []
+    for hysteresis, heading, text in RAMP_SECTIONS:
+        cases = [(case, result) for case, result in power_downs if case.hysteresis == hysteresis]
+        if not cases:
+            continue
+        lines += [heading, "-" * len(heading), "", *text, "", ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Case", "     - Trigger (V)", "     - Reassert (V)", "     - Hysteresis (mV)",
+                  f"     - ``va`` at a {FALLING_PROBE_V} V falling rail (V)", "     - Function", "     - Result"]
+        for case, result in cases:
+            missed = power_down_misses(case, result)
+            found += [(case, reason) for reason in missed]
+            lines += [
+                f"   * - {case.title}",
+                f"     - {volts(result.get('trigger_v'))}",
+                f"     - {volts(result.get('reassert_v'))}",
+                f"     - {millivolts(result.get('hysteresis_v'))}",
+                f"     - {volts(result.get('va_falling_v'))}",
+                f"     - {result.get('function', '')}",
+                f"     - {'error' if 'error' in result else 'misses' if missed else 'passes'}",
+            ]
+        lines.append("")
+    return lines, found
+
+
+def shift_lines(results):
+    """The section of untrimmed shifts, and its misses as (shift, reason)."""
+    found_shifts = shifts(results)
+    if not found_shifts:
+        return [], []
+    heading = f"Untrimmed shift from {TRIM_TEMP} C"
+    lines = [
+        heading, "-" * len(heading), "",
+        f"The trigger at code 100 at {min(TEMPERATURES)} C and at {max(TEMPERATURES)} C less its value at {TRIM_TEMP} C, from the",
+        "lag bench's ramps above at the same process and slope. A shift beyond +-150 mV is a miss.",
         "",
-        ".. list-table::",
-        "   :header-rows: 1",
-        "",
-        "   * - Case",
-        "     - Trigger (V)",
-        "     - Reassert (V)",
-        f"     - ``va`` at a {FALLING_PROBE_V} V falling rail (V)",
-        "     - Function",
-        "     - Result",
+        ".. list-table::", "   :header-rows: 1", "",
+        "   * - Process and slope", f"     - Trigger at {TRIM_TEMP} C (V)", f"     - Shift to {min(TEMPERATURES)} C (mV)",
+        f"     - Shift to {max(TEMPERATURES)} C (mV)", "     - Result",
     ]
     found = []
-    for case, result in power_downs:
-        missed = power_down_misses(result)
-        found += [(case, reason) for reason in missed]
+    for shift in found_shifts:
+        missed = shift_misses(shift)
+        found += [(shift, reason) for reason in missed]
         lines += [
-            f"   * - {case.title}",
-            f"     - {volts(result.get('trigger_v'))}",
-            f"     - {volts(result.get('reassert_v'))}",
-            f"     - {volts(result.get('va_falling_v'))}",
-            f"     - {result.get('function', '')}",
-            f"     - {'error' if 'error' in result else 'misses' if missed else 'passes'}",
+            f"   * - {shift.title}",
+            f"     - {volts(shift.trigger_v)}",
+            f"     - {millivolts(shift.cold_v)}",
+            f"     - {millivolts(shift.hot_v)}",
+            f"     - {'misses' if missed else 'passes'}",
         ]
     return lines + [""], found
 
@@ -371,7 +457,7 @@ def power_down_lines(power_downs):
 def report(results, references, core, power_downs=()):
     netlist = ("the detector core extracted from its layout, less the substrate taps' junction (``make netlist``),"
                " with the output buffer's schematic" if core else "the schematic with estimated loads")
-    recorded = [pairing for pairing in GRID if not pairing.judged]
+    recorded = [pairing for pairing in GRID if not pairing.lags_judged]
     lines = [
         ".. Generated by scripts/crossings.py (make crossings).",
         "",
@@ -389,12 +475,14 @@ def report(results, references, core, power_downs=()):
         "",
         "We judge the rows as follows:",
         "",
-        "- ``function`` and early are judged at all 45 pairings. Early is the trigger less the trigger on the",
-        f"  {REFERENCE_SLOPE:g} V/ms ramp at the same process and temperature, and a release more than 10 mV early is a",
-        "  miss. A late release only delays the start.",
-        "- The hysteresis (20 to 60 mV), the rising and falling lag (within +-10 mV) and the trim reach (a code within",
-        f"  0.80 V +- 50 mV at {TRIM_TEMP} C) are judged on 0.01 and 0.1 V/ms at 0, 27 and 70 C and on 1 V/ms at 27 and 70 C.",
+        "- ``function``, early and the hysteresis (20 to 60 mV) are judged at all 45 pairings. Early is the trigger",
+        f"  less the trigger on the {REFERENCE_SLOPE:g} V/ms ramp at the same process and temperature, and a release more",
+        "  than 10 mV early is a miss. A late release only delays the start.",
+        f"- The rising and falling lag (within +-10 mV) and the trim reach (a code within 0.80 V +- 50 mV at {TRIM_TEMP} C)",
+        "  are judged on 0.01 and 0.1 V/ms at 0, 27 and 70 C and on 1 V/ms at 27 and 70 C.",
         f"  On 1 V/ms at 0 C ({len(recorded)} pairings) they are recorded only.",
+        f"- The untrimmed shift of the trigger from {TRIM_TEMP} C to 0 C and to 70 C (within +-150 mV) is judged at each",
+        "  process and slope.",
         "- The rising lag is the trigger less the slow ramp's trigger, and the falling lag the slow ramp's reassert",
         "  level less the ramp's.",
         "- A run that fails is an error and never a pass.",
@@ -436,7 +524,7 @@ def report(results, references, core, power_downs=()):
             f"     - {monitor.get('function', '')}",
             f"     - {early_text(monitor, reference)}",
             f"     - {trim_text(trim)}",
-            f"     - {'all' if pairing.judged else 'function, early'}",
+            f"     - {'all' if pairing.lags_judged else 'function, early, hysteresis'}",
             f"     - {result}",
         ]
 
@@ -463,9 +551,10 @@ def report(results, references, core, power_downs=()):
                 details.append(f"- Block bench {deck} ({BLOCK_SLOPE:g} V/ms): {shown}.")
         details.append("")
 
+    shifted, shift_found = shift_lines(results)
     extra, power_down_found = power_down_lines(power_downs)
-    ending = extra + ["Judged misses", "-------------", ""]
-    ending += [f"- {case.title}: {reason}." for case, reason in judged_misses + power_down_found] or ["No judged miss."]
+    ending = shifted + extra + ["Judged misses", "-------------", ""]
+    ending += [f"- {case.title}: {reason}." for case, reason in judged_misses + shift_found + power_down_found] or ["No judged miss."]
     errors = run_errors(results, references, power_downs)
     if errors:
         ending += ["", "Runs that failed", "----------------", ""]
@@ -539,11 +628,13 @@ def main(argv=None):
     arguments.out.write_text(report(results, references, arguments.core, downs))
 
     missed = [pairing.name for pairing, monitor, reference, trim, _ in results if misses(pairing, monitor, reference, trim)]
-    missed += [case.name for case, result in downs if power_down_misses(result)]
+    missed += [case.name for case, result in downs if power_down_misses(case, result)]
     errors = run_errors(results, references, downs)
     total = len(results) + len(downs)
+    found_shifts = shifts(results)
+    shifted = [shift for shift in found_shifts if shift_misses(shift)]
     print(f"crossings: {total} pairings, {total - len(missed)} pass, {len(missed)} miss, "
-          f"{len(errors)} runs failed, written to {arguments.out}")
+          f"{len(errors)} runs failed; {len(found_shifts)} shifts, {len(shifted)} miss; written to {arguments.out}")
     return 1 if errors else 0
 
 

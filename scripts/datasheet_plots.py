@@ -523,21 +523,38 @@ def lag_rows(run, config):
     return rows
 
 
-def grid_rows(run, config):
-    """Trigger and reassert at each corner, temperature and slope of the grid bench, or None without grid rows."""
+def locked_row(config, figure_name):
+    """The binding row that judges a figure; a stretch row of the same figure is left out."""
+    found = [spec for spec in config["specs"] if spec["figure"] == figure_name and not spec.get("stretch")]
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} binding rows judge {figure_name}, not one")
+    return found[0]
+
+
+def outside(spec, value):
+    return ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])
+
+
+def grid_tables(run, config):
+    """The grid bench's trigger, reassert and hysteresis at each corner, temperature and slope, and the untrimmed
+    shift from 27 C at each corner and slope, as two tables, or None without grid rows."""
     specs = [spec for spec in config["specs"] if spec["figure"].startswith(GRID_BENCH + ".")]
     if not specs:
         return None
     temps, slopes = (sorted(float(value) for value in specs[0].get("at", {}).get(key, [])) for key in ("temp", "slope"))
     if not temps or not slopes:
         raise MeasurementError(f"row {specs[0]['name']} has no temperatures and slopes to run at")
+    hysteresis_row = locked_row(config, "ramp.hysteresis_v")
+    shift_rows = {temp: locked_row(config, f"tempco.shift_{end}_v") for temp, end in ((min(temps), "cold"), (max(temps), "hot"))}
     folders = {}
     parent = run / "spec" / GRID_BENCH
     for folder in sorted(parent.iterdir()) if parent.is_dir() else []:
         match = GRID_FOLDER.fullmatch(folder.name)
         if match:
             folders[(match["corner"], float(match["temp"]), float(match["slope"]))] = folder
+
     rows = []
+    triggers = {}
     for corner in config["corners"]:
         for temp in temps:
             row = [corner, f"{temp:g}"]
@@ -547,12 +564,17 @@ def grid_rows(run, config):
                 log = bench_log(folders[(corner, temp, slope)])
                 printed = printed_figures(log)
                 function = figure(printed, "function", log)
+                triggers[(corner, temp, slope)] = printed.get("trigger_v")
                 if "trigger_v" not in printed:
                     cell = "no release"
                 elif "reassert_v" not in printed:
                     cell = f"{printed['trigger_v']:.3f} / no reassert"
                 else:
-                    cell = f"{printed['trigger_v']:.3f} / {printed['reassert_v']:.3f}"
+                    hysteresis = figure(printed, "hysteresis_v", log)
+                    cell = f"{printed['trigger_v']:.3f} / {printed['reassert_v']:.3f} ({hysteresis * 1e3:.1f} mV"
+                    if outside(hysteresis_row, hysteresis):
+                        cell += f", outside {limit_text(hysteresis_row, 1e3, 'mV')} mV"
+                    cell += ")"
                     if function != 1:
                         cell += " (function 0)"
                 if function == 1 and "reassert_v" not in printed:
@@ -560,7 +582,29 @@ def grid_rows(run, config):
                 row.append(cell)
             rows.append(row)
     header = ["Corner", "Temperature (C)", *(f"{slope:g} V/ms (V)" for slope in slopes)]
-    return list_table(header, rows)
+    levels = list_table(header, rows)
+
+    if TRIM_TEMP_C not in temps or len(temps) < 2:
+        raise MeasurementError(f"the grid runs at {', '.join(f'{temp:g}' for temp in temps)} C, which gives no shift from {TRIM_TEMP_C} C")
+    ends = [temp for temp in (min(temps), max(temps)) if temp != TRIM_TEMP_C]
+    rows = []
+    for corner in config["corners"]:
+        for slope in slopes:
+            middle = triggers[(corner, TRIM_TEMP_C, slope)]
+            row = [corner, f"{slope:g}", "no release" if middle is None else f"{middle:.3f}"]
+            for temp in ends:
+                end = triggers[(corner, temp, slope)]
+                if middle is None or end is None:
+                    row.append("no release")
+                    continue
+                shift = end - middle
+                cell = f"{shift * 1e3:+.1f}"
+                if outside(shift_rows[temp], shift):
+                    cell += f" (beyond {limit_text(shift_rows[temp], 1e3, 'mV')} mV)"
+                row.append(cell)
+            rows.append(row)
+    header = ["Corner", "Slope (V/ms)", f"Trigger at {TRIM_TEMP_C:g} C (V)", *(f"Shift to {temp:g} C (mV)" for temp in ends)]
+    return levels, list_table(header, rows)
 
 
 def sample_statistics(values):
@@ -828,7 +872,7 @@ def build(run, config_path, sweeps_path, out, model=True):
     if current_spec is None or "max" not in current_spec:
         raise MeasurementError("no supply current row with a maximum in the configuration")
     lags = lag_rows(run, config)
-    grid = grid_rows(run, config)
+    grid = grid_tables(run, config)
 
     # WRITE
     out = Path(out)
@@ -837,7 +881,8 @@ def build(run, config_path, sweeps_path, out, model=True):
     write_fragment(out / "trim.rst", trim_lines(typical_trim, summaries, trim_spec["samples"]))
     write_fragment(out / "trim_temperature.rst", model_lines(triggers))
     if grid is not None:
-        write_fragment(out / "grid.rst", grid)
+        write_fragment(out / "grid.rst", grid[0])
+        write_fragment(out / "grid_shift.rst", grid[1])
     write_fragment(out / "ramp_lag.rst", list_table(
         ["Corner", "Slope (V/ms)", "Slow trigger (V)", "Rising lag (mV)", "Slow reassert (V)", "Falling lag (mV)",
          "Slow hysteresis (mV)", "Ramp hysteresis (mV)"], lags))

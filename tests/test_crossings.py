@@ -40,10 +40,10 @@ def test_grid_has_45_distinct_pairings():
     assert {pairing.slope for pairing in crossings.GRID} == {0.01, 0.1, 1.0}
 
 
-def test_judged_flags():
-    recorded = {pairing for pairing in crossings.GRID if not pairing.judged}
+def test_lags_judged_flags():
+    recorded = {pairing for pairing in crossings.GRID if not pairing.lags_judged}
     assert recorded == {Pairing(process, 0, 1.0) for process in ("tt", "ss", "ff", "sf", "fs")}
-    assert Pairing("ss", 27, 1.0).judged and Pairing("ff", 70, 1.0).judged and Pairing("fs", 0, 0.1).judged
+    assert Pairing("ss", 27, 1.0).lags_judged and Pairing("ff", 70, 1.0).lags_judged and Pairing("fs", 0, 0.1).lags_judged
 
 
 def test_names_and_references():
@@ -90,18 +90,24 @@ def test_lag_inside_limits(lag):
     assert misses(JUDGED, GOOD | {"rise_v": lag, "fall_v": lag}) == []
 
 
-def test_recorded_pairing_judges_function_and_early_only():
-    monitor = GOOD | {"hysteresis_v": 0.15, "rise_v": 0.09, "fall_v": -0.03}
+def test_recorded_pairing_judges_function_early_and_hysteresis_only():
+    monitor = GOOD | {"rise_v": 0.09, "fall_v": -0.03}
     untrimmed = TRIMMED | {"trimmed_v": 0.70, "code": 7}
     assert misses(RECORDED, monitor, trim=untrimmed) == []
     recorded = [reason for judged, reason in crossings.checks(RECORDED, monitor, REFERENCE, untrimmed) if not judged]
-    assert len(recorded) == 4 and "code 111" in recorded[-1]
+    assert len(recorded) == 3 and "code 111" in recorded[-1]
 
     found = misses(RECORDED, monitor | {"function": 0, "trigger_v": 0.37}, trim=untrimmed)
     assert len(found) == 2 and "function is 0" in found[0] and "427.0 mV before" in found[1]
 
     found = misses(JUDGED, monitor, trim=untrimmed)
-    assert len(found) == 4 and "code 111" in found[-1]
+    assert len(found) == 3 and "code 111" in found[-1]
+
+
+@pytest.mark.parametrize("hysteresis, words", [(0.15, "hysteresis 150.0 mV"), (-0.0115, "hysteresis -11.5 mV")])
+def test_hysteresis_is_judged_on_1_v_per_ms_at_0_c(hysteresis, words):
+    found = misses(RECORDED, GOOD | {"hysteresis_v": hysteresis})
+    assert len(found) == 1 and words in found[0]
 
 
 @pytest.mark.parametrize("trimmed", [0.7499, 0.8501])
@@ -151,10 +157,10 @@ def test_missing_reference_trigger_fails(reference, words):
         assert len(found) == 1 and "early not measured" in found[0] and words in found[0]
 
 
-def test_missing_own_trigger_fails_early_too():
+def test_missing_own_trigger_fails_early_and_hysteresis_too():
     monitor = {"function": 0, "failures": ["rst_n never rises through half the rail"]}
     found = misses(RECORDED, monitor)
-    assert len(found) == 2 and "ramp has no trigger" in found[1]
+    assert len(found) == 3 and "ramp has no trigger" in found[1] and "hysteresis not measured" in found[2]
 
 
 # RUNS THAT FAILED
@@ -221,44 +227,121 @@ def test_unknown_name_is_refused():
 def test_report_shows_all_45():
     results = []
     for pairing in crossings.GRID:
-        monitor = GOOD | {"hysteresis_v": 0.1} if pairing == RECORDED else dict(GOOD)
+        monitor = GOOD | {"rise_v": 0.1} if pairing == RECORDED else dict(GOOD)
         blocks = {"n_detector": {"lag_up": 0.004}} if pairing.slope == 0.1 else {}
         results.append((pairing, monitor, REFERENCE, TRIMMED, blocks))
     page = crossings.report(results, {}, None)
     rows = [line for line in page.split("\n") if line.startswith("   * - ")]
-    assert len(rows) == 46
+    assert len(rows) == 46 + 16
     for pairing in crossings.GRID:
         assert f"   * - {pairing.title}\n" in page
         assert f"\n{pairing.title}\n{'-' * len(pairing.title)}\n" in page
     assert "     - Early (mV)" in page and "     - 3.0\n" in page
-    assert page.count("     - function, early\n") == 5
-    assert "Recorded, not judged: hysteresis 100.0 mV" in page
+    assert page.count("     - function, early, hysteresis\n") == 5
+    assert "Recorded, not judged: rise lag 100.0 mV" in page
+    assert page.count("   * - tt, 0.1 V/ms\n     - 0.800\n     - 0.0\n     - 0.0\n     - passes\n") == 1
+    assert page.count("     - passes\n") == 45 + 15
     assert page.rstrip().endswith("No judged miss.")
     assert "Runs that failed" not in page
+
+
+# UNTRIMMED SHIFT
+
+def shift_results(triggers):
+    """Results for one process and slope, from triggers by temperature (None for a ramp with no trigger)."""
+    results = []
+    for temp, trigger in triggers.items():
+        monitor = dict(GOOD) if trigger is None else GOOD | {"trigger_v": trigger}
+        if trigger is None:
+            del monitor["trigger_v"]
+        results.append((Pairing("ss", temp, 1.0), monitor, REFERENCE, TRIMMED, {}))
+    return results
+
+
+def test_shift_from_27_c_to_each_end():
+    (shift,) = crossings.shifts(shift_results({27: 0.820, 0: 1.044, 70: 0.896}))
+    assert shift.title == "ss, 1 V/ms" and shift.trigger_v == 0.820
+    assert shift.cold_v == pytest.approx(0.224) and shift.hot_v == pytest.approx(0.076)
+    assert crossings.shift_misses(shift) == ["untrimmed shift to 0 C +224.0 mV is beyond +-150 mV"]
+
+
+@pytest.mark.parametrize("cold, hot, words", [
+    (0.649, 0.949, ["to 0 C -151.0 mV"]),
+    (0.651, 0.951, ["to 70 C +151.0 mV"]),
+    (0.951, 0.649, ["to 0 C +151.0 mV", "to 70 C -151.0 mV"]),
+    (0.800 - 0.149, 0.800 + 0.149, []),
+])
+def test_shift_limit_in_both_directions(cold, hot, words):
+    (shift,) = crossings.shifts(shift_results({0: cold, 27: 0.800, 70: hot}))
+    found = crossings.shift_misses(shift)
+    assert len(found) == len(words) and all(word in reason for word, reason in zip(words, found))
+
+
+def test_shift_without_a_trigger_is_a_miss_and_without_a_run_is_left_out():
+    (shift,) = crossings.shifts(shift_results({0: None, 27: 0.800, 70: 0.900}))
+    assert shift.cold_v is None and shift.hot_v == pytest.approx(0.100)
+    assert crossings.shift_misses(shift) == ["untrimmed shift to 0 C not measured: a ramp gave no trigger"]
+    (shift,) = crossings.shifts(shift_results({0: 0.75, 27: None, 70: 0.900}))
+    assert len(crossings.shift_misses(shift)) == 2
+    assert crossings.shifts(shift_results({0: 0.75, 27: 0.800})) == []
+
+
+def test_a_shift_miss_is_listed(monkeypatch, tmp_path, capsys):
+    fake_runs(monkeypatch)
+    triggers = {0: 1.044, 27: 0.820, 70: 0.896}
+    monkeypatch.setattr(crossings, "run_monitor",
+                        lambda pairing, folder, core: GOOD | {"trigger_v": triggers[pairing.temp]})
+    out = tmp_path / "crossings.rst"
+    arguments = ["--only", "ss_0c_1", "ss_27c_1", "ss_70c_1", "--dir", str(tmp_path), "--out", str(out), "-j", "1"]
+    assert crossings.main(arguments) == 0
+    assert "3 pairings, 3 pass, 0 miss, 0 runs failed; 1 shifts, 1 miss" in capsys.readouterr().out
+    page = out.read_text()
+    assert "   * - ss, 1 V/ms\n     - 0.820\n     - 224.0\n     - 76.0\n     - misses\n" in page
+    assert "- ss, 1 V/ms: untrimmed shift to 0 C +224.0 mV is beyond +-150 mV." in page.split("Judged misses")[1]
 
 
 # FAST POWER-DOWN
 
 DOWN = crossings.PowerDown("ss", 0, 1.0, "low", 10)
+STRAIGHT = crossings.PowerDown("ss", 0, 1.0, "high", 0, True)
 RELEASED = {"trigger_v": 1.04, "reassert_v": 0.53, "function": 1, "failures": [], "va_falling_v": 0.36}
 STUCK = {"trigger_v": 1.04, "function": 0, "failures": ["rst_n crosses half the rail 1 times up and 0 times down"],
          "va_falling_v": 0.41}
 
 
 def test_power_downs_are_the_cold_fast_slow_pmos_cases_at_low_passives():
-    assert {(case.process, case.temp, case.slope, case.passives) for case in crossings.POWER_DOWNS} == {
+    downs = [case for case in crossings.POWER_DOWNS if not case.hysteresis]
+    assert {(case.process, case.temp, case.slope, case.passives) for case in downs} == {
         ("ss", 0, 1.0, "low"), ("sf", 0, 1.0, "low")}
-    assert sorted(case.hold_ms for case in crossings.POWER_DOWNS) == [0, 0, 10, 10]
+    assert sorted(case.hold_ms for case in downs) == [0, 0, 10, 10]
     assert crossings.BY_NAME["sf_0c_1_low_hold10"] == crossings.PowerDown("sf", 0, 1.0, "low", 10)
     assert DOWN.title == "ss, 0 C, 1 V/ms, low passives, after 10 ms at the top"
     assert crossings.PowerDown("sf", 0, 1.0, "low", 0).title.endswith("straight after the rise")
 
 
+def test_straight_ramps_are_every_process_and_temperature_on_1_v_per_ms_at_its_corner_passives():
+    straight = [case for case in crossings.POWER_DOWNS if case.hysteresis]
+    assert len(straight) == 15 and len({case.name for case in crossings.POWER_DOWNS}) == 19
+    assert {(case.process, case.passives) for case in straight} == {
+        ("tt", "nominal"), ("ss", "high"), ("ff", "low"), ("sf", "nominal"), ("fs", "nominal")}
+    assert {case.temp for case in straight} == {0, 27, 70}
+    assert all(case.slope == 1.0 and case.hold_ms == 0 for case in straight)
+    assert crossings.BY_NAME["ss_0c_1_high_hold0"] == STRAIGHT
+
+
 def test_power_down_judges_function():
-    assert crossings.power_down_misses(RELEASED) == []
-    found = crossings.power_down_misses(STUCK)
+    assert crossings.power_down_misses(DOWN, RELEASED) == []
+    found = crossings.power_down_misses(DOWN, STUCK)
     assert len(found) == 1 and "function is 0" in found[0] and "0 times down" in found[0]
-    assert "did not run" in crossings.power_down_misses({"error": "ngspice failed"})[0]
+    assert "did not run" in crossings.power_down_misses(DOWN, {"error": "ngspice failed"})[0]
+
+
+def test_straight_ramp_judges_hysteresis_too():
+    assert crossings.power_down_misses(STRAIGHT, RELEASED | {"hysteresis_v": 0.03}) == []
+    found = crossings.power_down_misses(STRAIGHT, RELEASED | {"hysteresis_v": 0.291})
+    assert found == ["hysteresis 291.0 mV is outside 20 to 60 mV"]
+    assert "hysteresis not measured" in crossings.power_down_misses(STRAIGHT, RELEASED)[0]
+    assert crossings.power_down_misses(DOWN, RELEASED | {"hysteresis_v": 0.291}) == []
 
 
 def test_falling_level_reads_the_falling_rail():
@@ -296,8 +379,9 @@ def test_a_power_down_miss_is_listed(monkeypatch, tmp_path, capsys):
     assert "2 pairings, 1 pass, 1 miss, 0 runs failed" in capsys.readouterr().out
     page = out.read_text()
     assert "Fast power-down with low passives" in page
-    assert "   * - ss, 0 C, 1 V/ms, low passives, straight after the rise\n     - 1.040\n     - \n     - 0.410\n     - 0\n" in page
-    assert "     - 0.530\n     - 0.360\n     - 1\n     - passes\n" in page
+    assert "   * - ss, 0 C, 1 V/ms, low passives, straight after the rise\n     - 1.040\n     - \n     - \n     - 0.410\n     - 0\n" in page
+    assert "     - 0.530\n     - \n     - 0.360\n     - 1\n     - passes\n" in page
+    assert "Rise and fall without a hold" not in page
     assert "- ss, 0 C, 1 V/ms, low passives, straight after the rise: function is 0: rst_n crosses" in page
     assert "sf, 0 C, 1 V/ms, low passives, after 10 ms at the top:" not in page.split("Judged misses")[1]
 

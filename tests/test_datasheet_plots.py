@@ -80,7 +80,7 @@ def tables(text):
 def test_build_writes_every_fragment_and_plot(case):
     out = build(case)
     fragments = sorted(path.name for path in out.glob("*.rst"))
-    assert fragments == ["characteristics.rst", "current_figure.rst", "grid.rst", "histogram_figure.rst", "ramp_figure.rst",
+    assert fragments == ["characteristics.rst", "current_figure.rst", "grid.rst", "grid_shift.rst", "histogram_figure.rst", "ramp_figure.rst",
                          "ramp_lag.rst", "tempco_figure.rst", "trim.rst", "trim_figure.rst", "trim_temperature.rst"]
     for path in out.glob("*.rst"):
         assert path.read_text().split("\n")[0] == sheet.GENERATED
@@ -285,9 +285,51 @@ def test_parse_where():
 def test_grid_table(case):
     rows = table_rows((build(case) / "grid.rst").read_text())
     assert rows[0] == ["Corner", "Temperature (C)", "0.1 V/ms (V)", "1 V/ms (V)"]
-    assert rows[1:] == [["tt", "0", "0.741 / 0.712", "0.755 / 0.690"], ["tt", "27", "0.801 / 0.771", "0.812 / 0.760"],
-                        ["ss_cold", "0", "0.790 / 0.655", "0.905 / no reassert"],
-                        ["ss_cold", "27", "0.780 / 0.745", "0.857 / 0.692"]]
+    assert rows[1:] == [["tt", "0", "0.741 / 0.712 (29.0 mV)", "0.755 / 0.690 (65.0 mV, outside 20.0 to 60.0 mV)"],
+                        ["tt", "27", "0.801 / 0.771 (30.0 mV)", "0.812 / 0.760 (52.0 mV)"],
+                        ["ss_cold", "0", "0.790 / 0.655 (135.0 mV, outside 20.0 to 60.0 mV)", "0.905 / no reassert"],
+                        ["ss_cold", "27", "0.780 / 0.745 (35.0 mV)", "0.857 / 0.692 (165.0 mV, outside 20.0 to 60.0 mV)"]]
+
+
+def test_grid_hysteresis_just_outside_either_limit_is_marked(case):
+    folder = case / "run" / "spec" / "grid"
+    for name, hysteresis in (("tt_slope_0.1_temp_0.0", "0.019900"), ("tt_slope_0.1_temp_27.0", "0.060100")):
+        log = folder / name / "post.log"
+        text = log.read_text()
+        old = next(line for line in text.split("\n") if line.startswith("hysteresis_v"))
+        log.write_text(text.replace(old, f"hysteresis_v = {hysteresis}"))
+    rows = table_rows((build(case) / "grid.rst").read_text())
+    assert rows[1][2] == "0.741 / 0.712 (19.9 mV, outside 20.0 to 60.0 mV)"
+    assert rows[2][2] == "0.801 / 0.771 (60.1 mV, outside 20.0 to 60.0 mV)"
+
+
+def test_grid_shift_table(case):
+    rows = table_rows((build(case) / "grid_shift.rst").read_text())
+    assert rows == [["Corner", "Slope (V/ms)", "Trigger at 27 C (V)", "Shift to 0 C (mV)"],
+                    ["tt", "0.1", "0.801", "-60.0"], ["tt", "1", "0.812", "-57.0"],
+                    ["ss_cold", "0.1", "0.780", "+10.0"], ["ss_cold", "1", "0.857", "+48.0"]]
+
+
+@pytest.mark.parametrize("name, trigger, cell, row", [
+    ("ss_cold_slope_1.0_temp_0.0", "1.044000", "+187.0 (beyond ±150.0 mV)", 4),
+    ("tt_slope_0.1_temp_0.0", "0.640000", "-161.0 (beyond ±150.0 mV)", 1),
+    ("tt_slope_0.1_temp_0.0", "0.652000", "-149.0", 1),
+])
+def test_grid_shift_beyond_the_limit_is_marked_either_way(case, name, trigger, cell, row):
+    log = case / "run" / "spec" / "grid" / name / "post.log"
+    text = log.read_text()
+    old = next(line for line in text.split("\n") if line.startswith("trigger_v"))
+    log.write_text(text.replace(old, f"trigger_v = {trigger}"))
+    rows = table_rows((build(case) / "grid_shift.rst").read_text())
+    assert rows[row][3] == cell
+
+
+def test_grid_shift_needs_the_binding_shift_row(case):
+    limits = case / "signoff" / "case_limits.toml"
+    limits.write_text(limits.read_text().replace('name = "temp_shift_cold"\nfigure = "tempco.shift_cold_v"',
+                                                 'name = "temp_shift_cold"\nfigure = "tempco.shift_cold_v"\nstretch = true'))
+    with pytest.raises(MeasurementError, match="0 binding rows judge tempco.shift_cold_v"):
+        build(case)
 
 
 def test_grid_row_typical_is_the_corners_own_point(case):
@@ -301,7 +343,7 @@ def test_grid_function_zero_with_both_levels_is_marked(case):
     log = case / "run" / "spec" / "grid" / "tt_slope_1.0_temp_27.0" / "post.log"
     log.write_text(log.read_text().replace("function = 1", "function = 0"))
     rows = table_rows((build(case) / "grid.rst").read_text())
-    assert rows[2] == ["tt", "27", "0.801 / 0.771", "0.812 / 0.760 (function 0)"]
+    assert rows[2] == ["tt", "27", "0.801 / 0.771 (30.0 mV)", "0.812 / 0.760 (52.0 mV) (function 0)"]
 
 
 def test_grid_missing_point_fails(case):

@@ -49,6 +49,30 @@ statistic = "sigma"
 about = "trigger sigma before trim"
 
 [[spec]]
+name = "temp_shift_cold"
+figure = "tempco.shift_cold_v"
+min = -0.15
+max = 0.15
+unit = "V"
+about = "untrimmed trigger at 0 C minus at 27 C"
+
+[[spec]]
+name = "temp_shift_hot"
+figure = "tempco.shift_hot_v"
+min = -0.15
+max = 0.15
+unit = "V"
+about = "untrimmed trigger at 70 C minus at 27 C"
+
+[[spec]]
+name = "hysteresis"
+figure = "ramp.hysteresis_v"
+min = 0.02
+max = 0.06
+unit = "V"
+about = "rising trigger minus falling release on the corner's ramp"
+
+[[spec]]
 name = "temp_shift_hot_stretch"
 figure = "tempco.shift_hot_v"
 min = -0.08

@@ -57,6 +57,8 @@ The first table is spec/table.md of `signoff run signoff/rail_monitor.toml`, the
 | releases once and reasserts once, rail to rail, at 0, 27 and 70 C on 0.01, 0.1 and 1 V/ms (1 = yes), code 100 | at least 1 | 1 |  | tt slope=0.01 temp=0 | 1 | 1 | met on the schematic |
 | trigger on the ramp minus trigger on 0.01 V/ms at the same corner and temperature, code 100 | at least -0.01 | -0.000702 | V | sf slope=0.1 temp=27 | -0.000702 | 0.47858 | met on the schematic |
 
+The hysteresis and untrimmed shift rows are met at the five corners on their own ramps, but not at every pairing. On 1 V/ms at 0 C the hysteresis misses at tt, ss, sf and fs: 4.6, 322.7, 387.3 and 162.2 mV with nominal passives (`make crossings`), and 4.6, 273.9, 387.3 and 162.2 mV with each corner's passives (the grid of the sign-off). The untrimmed shift to 0 C on 1 V/ms is +223.9 mV at ss and +286.1 mV at sf (crossings) against 150 mV. The design notes show these out of reach within the 20 nA current row, and signoff/pending lists them with their figures, beside the lags and hysteresis that miss at other pairings off the CI ramps.
+
 The drawn core's own configuration, `signoff run signoff/detector_core.toml`, passes DRC, LVS and its planted layout fault, and judges the core alone with `vc` loaded by the output buffer:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -79,7 +81,7 @@ Pass the tests (pytest on the measurement code, the layout drawn and the Verilog
 
     make check
 
-`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 29 min 8 s on this machine's 8 cores (exit 0, 439 tests passed): both configurations end SIGNOFF PASS, with the tables above. Earlier runs of the same circuit took 26 min 1 s and 29 min 51 s, and the previous revision's run 31 min 31 s on the same machine the same day, where that revision had once taken 10 min 39 s, so the time follows the machine's load and sits close to the specification's 30-minute aim. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives, and a fast power-down at ss and sf, 0 C, with low passives, outside CI (about 15 to 18 minutes at `JOBS=7`), and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
+`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 29 min 8 s on this machine's 8 cores (exit 0, 439 tests passed): both configurations end SIGNOFF PASS, with the tables above. Earlier runs of the same circuit took 26 min 1 s and 29 min 51 s, and the previous revision's run 31 min 31 s on the same machine the same day, where that revision had once taken 10 min 39 s, so the time follows the machine's load and sits close to the specification's 30-minute aim. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives, judges the untrimmed shift at each process and slope, and runs a fast power-down at ss and sf, 0 C, with low passives and the 1 V/ms ramp straight back down at each process with its CI corner's passives, outside CI (29 minutes at `JOBS=5`), and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
 
 The monitor has no logic: its trim pins are static and its only gates are the buffer's transistors, so there is no logic bench, Icarus test, OpenROAD flow or logic fault.
 
