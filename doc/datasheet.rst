@@ -1,7 +1,7 @@
 Rail monitor datasheet
 ======================
 
-The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail ``vrail``, which is also its only supply, and holds ``rst_n`` low until the rail passes a trimmed 0.80 V. It then releases ``rst_n`` rail to rail, and asserts it again 20 to 60 mV lower on a falling rail, so ripple on a slowly charging rail gives a single edge. The monitor draws a few nanoamps and contains no logic. Its core is a cascade of three generalized voltage detectors after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector with a mirrored leaker (B), which drives a two-transistor PMOS detector (C). Three static trim pins take units in or out of the stack, a positive-feedback device across stage B gives the hysteresis, and two inverters drive the output.
+The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail ``vrail``, which is also its only supply, and holds ``rst_n`` low until the rail passes a trimmed 0.80 V. On a continuous ramp it then releases ``rst_n`` rail to rail, and asserts it again 20 to 60 mV lower on a falling rail, so ripple on a slowly charging rail gives a single edge. The monitor draws a few nanoamps and contains no logic. Its core is a cascade of three generalized voltage detectors after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector with a mirrored leaker (B), which drives a two-transistor PMOS detector (C). Three static trim pins take units in or out of the stack, a positive-feedback device across stage B gives the hysteresis, and two inverters drive the output.
 
 .. code-block:: text
 
@@ -134,6 +134,8 @@ The ramp and the trigger
 A fast ramp makes each edge late. On a rising rail the trigger comes a little above its DC value, and on a falling rail the reassert level comes a little below it, so the hysteresis read on a ramp is larger than at DC. Stage A carries compensation for its own well charge. On a rising rail it is limited to a share of its leaker current, so it never makes a release early. On a falling rail it is sized for a fast power-down at slow PMOS and 0 C, so off the corners' own ramps at slow PMOS the reassert can come early, the safe side. The table compares each corner's ramp with a ramp 1000 times slower at code 100. A code chosen on a slow ramp therefore gives a trigger on a fast rail that is higher by the rising lag.
 
 .. include:: generated/ramp_lag.rst
+
+The trigger and the reassert level hold on a rail that keeps moving. A harvested rail often stops inside the hysteresis band when the light changes, and then the output can change with the rail held still. Above all right after a 1 V/ms ramp, a rail that stops inside the band can release ``rst_n`` there, below the trigger of a slow ramp, or reassert it there, above the slow ramp's reassert level. At 0 C or at fs the output can then return to its earlier state with the rail still held, so the chip sees a reset pulse. The cause is stage B's cascode bias, which settles slowly once the rail stops, undershooting after a rise and overshooting after a fall, and the mirror's current onto ``vb`` moves with it until it has settled. The specification's rows are taken on ramps, and no bench of the project holds the rail inside the band.
 
 Ramps, temperatures and processes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1). The fast power-down at low passives, run as a crossing, added C1, and the hysteresis and shift judged at 0 C on 1 V/ms added C2. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
+The plan of the rail monitor was reviewed before the first circuit, again after the first circuit missed the hysteresis row, when stage B became a mirrored leaker, and a third time after the drawn core was run off the paired ramps, when sf and fs became CI corners and every pairing of process, temperature and slope became a crossing (R17 to R23), and a fourth time after the extracted netlist behind the figures was read (R24 to R32). A second reading of the plan and the specification added one case on the measurement definitions (S1), and a reading of the documents one on a rail that stops inside the band (S2). The fast power-down at low passives, run as a crossing, added C1, and the hysteresis and shift judged at 0 C on 1 V/ms added C2. The table keeps each failing case, how bad it is, what was done, and the test or run that now covers it.
 
 Runs named below:
 
@@ -66,6 +66,11 @@ Runs named below:
      - Passes a reset output that is 200 mV over the 100 mV glitch limit for 150 mV of rail.
      - function and glitches also fail when ``rst_n`` is above 0.1 V as the rail passes 0.25 V, or when its final rise from 0.1 V to half rail spans more than 5 mV of the underlying ramp.
      - ``test_partly_released_output``, ``test_final_rise_span``, ``test_high_at_gate_is_one_glitch``; ramp and ripple benches at every corner (sign-off).
+   * - S2
+     - A rail stopping inside the band after a fast ramp can release or reassert there, and at 0 C or fs return.
+     - Levels stated for any rail.
+     - Stated for a continuous ramp.
+     - None.
    * - R9
      - ``vb`` slewed on its leaker's own p-well, so the ramp set the hysteresis (115 mV at tt, 241 mV at ss_cold).
      - Broke hysteresis at two corners.
@@ -182,9 +187,9 @@ Runs named below:
      - lvt rising diode on the falling MIM's plate, MIM 0.55 to 0.70 pF.
      - Power-down rows of ``make crossings``.
    * - C2
-     - 0 C, 1 V/ms: hysteresis 4.6 to 387 mV at tt, ss, sf, fs; shift to 0 C +224 and +286 mV at ss, sf; neither judged.
+     - At 0 C on 1 V/ms, hysteresis 4.6 to 387 mV at tt, ss, sf and fs, and shifts to 0 C of +224 and +286 mV at ss and sf, unjudged.
      - Binding rows missed off the CI ramps.
-     - Judged and listed; four attempts, out of reach within 20 nA.
+     - Judged and listed. Four attempts show them out of reach within 20 nA.
      - ``make crossings``.
 
 R20 and R22 belong to the brown-out chain and come with it.

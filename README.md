@@ -1,6 +1,6 @@
 # Rail monitor
 
-The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. The output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. The monitor draws nanoamps from the rail.
+The rail monitor is the power-on reset of a light-harvested SKY130 sensor chip. It watches the photovoltaic storage rail `vrail`, which is also its only supply, holds `rst_n` low while the rail is below a trimmed 0.80 V, and releases it rail to rail once the rail passes that level. On a continuous ramp the release comes at the trigger and the output reasserts 20 to 60 mV lower, so ripple on a slowly charging rail gives one clean edge. A rail that stops inside that band can release or reassert there (doc/datasheet.rst). The monitor draws nanoamps from the rail.
 
 The core is a cascade of three generalized voltage detectors, after "A Novel and Highly Versatile Voltage Monitoring Circuit Enabling Power Consumption and Area Minimization" (Section 3). Each detector compares a leaker, a device at V_GS = 0, with a stack that the rail drives. A PMOS detector raised by a stack of diode-connected units (A) drives an NMOS detector (B), which drives a two-transistor PMOS detector (C). Stage B's leaker is an lvt NMOS whose current a PMOS mirror carries onto `vb`, so `vb` is loaded by drains and gates only. Two small current mirrors driven by MIM capacitors return to stage A's output the charge that its stack's wells take on a ramp. The rising one is limited to a share of stage A's leaker current, so it never makes a release early, and the falling one is not, so a fast power-down reasserts the output even at slow PMOS, 0 C and the kit's low capacitor corner. The last stage swings rail to rail, so the two-inverter buffer after it draws no crowbar current. Three static trim pins take units in or out of stage A's stack, and a positive-feedback device across stage B gives the hysteresis. The detector core is drawn (layout/draw_core.py) and every row is judged on its extracted netlist, as the next section describes.
 
