@@ -81,7 +81,7 @@ Pass the tests (pytest on the measurement code, the layout drawn and the Verilog
 
     make check
 
-`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 29 min 8 s on this machine's 8 cores (exit 0, 439 tests passed): both configurations end SIGNOFF PASS, with the tables above. Earlier runs of the same circuit took 26 min 1 s and 29 min 51 s, and the previous revision's run 31 min 31 s on the same machine the same day, where that revision had once taken 10 min 39 s, so the time follows the machine's load and sits close to the specification's 30-minute aim. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives, judges the untrimmed shift at each process and slope, and runs a fast power-down at ss and sf, 0 C, with low passives and the 1 V/ms ramp straight back down at each process with its CI corner's passives, outside CI (29 minutes at `JOBS=5`), and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
+`.ci/run` installs the packages and runs `make check`. On a clean clone with an empty HOME it took 30 min 19 s on this machine's 8 cores (456 tests passed): both configurations end SIGNOFF PASS, with the tables above. Earlier runs of the same circuit took 26 min 1 s to 29 min 51 s, and the previous revision's run 31 min 31 s on the same machine the same day, where that revision had once taken 10 min 39 s, so the time follows the machine's load and sits at the specification's 30-minute aim. The trim bench finds a mismatch sample's code by a search of two to four ramps in one ngspice process, the tempco bench runs its three temperatures in one process, and the model bench holds one copy of the core in each block deck, which with the smaller core brought CI down from 27 minutes. `make model` compiles model/rail_monitor.va with OpenVAF. `make sweeps` fits the model at each corner with the model bench and sweeps it over code, temperature (0 to 70 C in 5 C steps) and ramp slope (0.001 to 10 V/ms), writing doc/model_sweeps.csv and doc/model_sweeps.rst, which hold model figures only. `make netlist` writes the netlist that signs off, `make va_load` splits `va`'s load by contributor, `make crossings` runs the 45 pairings of process, temperature and slope with nominal passives, judges the untrimmed shift at each process and slope, and runs a fast power-down at ss and sf, 0 C, with low passives and the 1 V/ms ramp straight back down at each process with its CI corner's passives, outside CI (29 minutes at `JOBS=5`), and writes doc/crossings.rst, `make blocks` runs the block benches at tt, `make tables` writes the device tables, and `make datasheet` regenerates the datasheet's tables and plots from a sign-off run.
 
 The monitor has no logic: its trim pins are static and its only gates are the buffer's transistors, so there is no logic bench, Icarus test, OpenROAD flow or logic fault.
 
