@@ -384,6 +384,14 @@ def early_text(monitor, reference):
         return ""
 
 
+def table_lines(header, rows):
+    """An RST list-table of the header and rows; an empty cell stays empty."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
+    return lines
+
+
 RAMP_SECTIONS = (
     (False, "Fast power-down with low passives", [
         "The ramp bench takes the rail from 0 to 1.8 V and straight back to 0 at the slope given, after the hold",
@@ -406,22 +414,16 @@ def power_down_lines(power_downs):
         cases = [(case, result) for case, result in power_downs if case.hysteresis == hysteresis]
         if not cases:
             continue
-        lines += [heading, "-" * len(heading), "", *text, "", ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Case", "     - Trigger (V)", "     - Reassert (V)", "     - Hysteresis (mV)",
-                  f"     - ``va`` at a {FALLING_PROBE_V} V falling rail (V)", "     - Function", "     - Result"]
+        rows = []
         for case, result in cases:
             missed = power_down_misses(case, result)
             found += [(case, reason) for reason in missed]
-            lines += [
-                f"   * - {case.title}",
-                f"     - {volts(result.get('trigger_v'))}",
-                f"     - {volts(result.get('reassert_v'))}",
-                f"     - {millivolts(result.get('hysteresis_v'))}",
-                f"     - {volts(result.get('va_falling_v'))}",
-                f"     - {result.get('function', '')}",
-                f"     - {'error' if 'error' in result else 'misses' if missed else 'passes'}",
-            ]
-        lines.append("")
+            rows.append([case.title, volts(result.get("trigger_v")), volts(result.get("reassert_v")),
+                         millivolts(result.get("hysteresis_v")), volts(result.get("va_falling_v")),
+                         result.get("function", ""), "error" if "error" in result else "misses" if missed else "passes"])
+        header = ["Case", "Trigger (V)", "Reassert (V)", "Hysteresis (mV)",
+                  f"``va`` at a {FALLING_PROBE_V} V falling rail (V)", "Function", "Result"]
+        lines += [heading, "-" * len(heading), "", *text, "", *table_lines(header, rows), ""]
     return lines, found
 
 
@@ -436,22 +438,17 @@ def shift_lines(results):
         f"The trigger at code 100 at {min(TEMPERATURES)} C and at {max(TEMPERATURES)} C less its value at {TRIM_TEMP} C, from the",
         "lag bench's ramps above at the same process and slope. A shift beyond +-150 mV is a miss.",
         "",
-        ".. list-table::", "   :header-rows: 1", "",
-        "   * - Process and slope", f"     - Trigger at {TRIM_TEMP} C (V)", f"     - Shift to {min(TEMPERATURES)} C (mV)",
-        f"     - Shift to {max(TEMPERATURES)} C (mV)", "     - Result",
     ]
     found = []
+    rows = []
     for shift in found_shifts:
         missed = shift_misses(shift)
         found += [(shift, reason) for reason in missed]
-        lines += [
-            f"   * - {shift.title}",
-            f"     - {volts(shift.trigger_v)}",
-            f"     - {millivolts(shift.cold_v)}",
-            f"     - {millivolts(shift.hot_v)}",
-            f"     - {'misses' if missed else 'passes'}",
-        ]
-    return lines + [""], found
+        rows.append([shift.title, volts(shift.trigger_v), millivolts(shift.cold_v), millivolts(shift.hot_v),
+                     "misses" if missed else "passes"])
+    header = ["Process and slope", f"Trigger at {TRIM_TEMP} C (V)", f"Shift to {min(TEMPERATURES)} C (mV)",
+              f"Shift to {max(TEMPERATURES)} C (mV)", "Result"]
+    return lines + table_lines(header, rows) + [""], found
 
 
 def report(results, references, core, power_downs=()):

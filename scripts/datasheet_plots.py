@@ -531,10 +531,6 @@ def locked_row(config, figure_name):
     return found[0]
 
 
-def outside(spec, value):
-    return ("min" in spec and value < spec["min"]) or ("max" in spec and value > spec["max"])
-
-
 def grid_tables(run, config):
     """The grid bench's trigger, reassert and hysteresis at each corner, temperature and slope, and the untrimmed
     shift from 27 C at each corner and slope, as two tables, or None without grid rows."""
@@ -572,7 +568,7 @@ def grid_tables(run, config):
                 else:
                     hysteresis = figure(printed, "hysteresis_v", log)
                     cell = f"{printed['trigger_v']:.3f} / {printed['reassert_v']:.3f} ({hysteresis * 1e3:.1f} mV"
-                    if outside(hysteresis_row, hysteresis):
+                    if margin(hysteresis_row, hysteresis) < 0:
                         cell += f", outside {limit_text(hysteresis_row, 1e3, 'mV')} mV"
                     cell += ")"
                     if function != 1:
@@ -599,7 +595,7 @@ def grid_tables(run, config):
                     continue
                 shift = end - middle
                 cell = f"{shift * 1e3:+.1f}"
-                if outside(shift_rows[temp], shift):
+                if margin(shift_rows[temp], shift) < 0:
                     cell += f" (beyond {limit_text(shift_rows[temp], 1e3, 'mV')} mV)"
                 row.append(cell)
             rows.append(row)
